@@ -1,0 +1,64 @@
+Oshtrim pedestal: zero input, S_rst and S_az opening in both orders
+.include ../spice/core.spice
+.include ../spice/macro.spice
+
+* Supply, VCM and EN through their source resistances
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+Vref ref 0 {vcm}
+Rref1 ref vcm1 10k
+Rref2 ref vcm2 10k
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+
+* Phases: HI stays high, so the diode never steps
+Vrsts rsts 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
+Vazs azs 0 PWL(0 {vdd} 1.7u {vdd} 1.705u 0)
+Vfbs fbs 0 PWL(0 0 2u 0 2.005u {vdd})
+Vhis his 0 {vdd}
+Rrsts rsts rstin 1k
+Razs azs azin 1k
+Rfbs fbs fbin 1k
+Rhis his hiin 1k
+Xbrst rstl rstin vdd 0 sg13g2_buf_1
+Xbaz azl rstin vdd 0 sg13g2_buf_1
+Xbazf azf azin vdd 0 sg13g2_buf_1
+Xbhi hil hiin vdd 0 sg13g2_buf_1
+Xbfb fbl fbin vdd 0 sg13g2_buf_1
+
+* Design order (S_az waits for S_rst) and S_az forced open 300 ns early
+Xnormal vdd 0 vcm1 vout1 en rstl azl hil fbl 0 0 0 0 0 0 macro
+Xreverse vdd 0 vcm2 vout2 en rstl azf hil fbl 0 0 0 0 0 0 macro
+Xload1 vout1 0 cap_cmim w=31.6u l=31.6u
+Xload2 vout2 0 cap_cmim w=31.6u l=31.6u
+
+* Copies of Cfix, Cf and Cg (keep equal to spice/core.spice) to take out the designed step
+Vcfix nfix 0 DC 0 AC 1
+Xcfix nfix 0 cap_cmim w=4.91u l=4.91u
+Vcf nf 0 DC 0 AC 1
+Xcf nf 0 cap_cmim w=18.2u l=18.2u
+Xcg nf 0 cap_cmim w=4.76u l=4.76u
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let ratio = abs(i(vcfix)) / abs(i(vcf))
+save v(vout1) v(vout2) v(vcm1) v(vcm2)
+tran 5n 5.5u
+let v1 = -1
+let v2 = -1
+meas tran v1 find v(vout1) at=5.48u
+meas tran c1 find v(vcm1) at=5.48u
+meas tran v2 find v(vout2) at=5.48u
+meas tran c2 find v(vcm2) at=5.48u
+let ratio = ac1.ratio[0]
+if v1 > 0
+  let ped = (v1 - c1 - c1 * ratio) * 1000
+  echo "pedestal_mv = $&ped"
+end
+if v2 > 0
+  let ped2 = (v2 - c2 - c2 * ratio) * 1000
+  echo "reverse_order_mv = $&ped2"
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+Oshtrim settling: amplify edge to within 0.25 mV of the held value
+.include ../spice/core.spice
+.include ../spice/macro.spice
+.include phases.spice
+
+* Supply and VCM through their source resistances
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+Vref ref 0 {vcm}
+Rref ref vcm 10k
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+
+* Trim code 0
+Rt5 t5 0 1k
+Rt4 t4 0 1k
+Rt3 t3 0 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+Xdut vdd 0 vcm vout en rstl azl hil fbl t5 t4 t3 t2 t1 t0 macro
+Xload vout 0 cap_cmim w=31.6u l=31.6u
+
+.control
+set num_threads=1
+save v(vout)
+tran 2n 6.1u maxstep=5n
+let final = -1
+meas tran final find v(vout) at=5.98u
+if final > 0
+  let high = final + 0.25m
+  let low = final - 0.25m
+  let tup = -1
+  let tdown = -1
+  meas tran tup when v(vout)=$&high cross=last
+  meas tran tdown when v(vout)=$&low cross=last
+  let tlast = tup
+  if tdown > tup
+    let tlast = tdown
+  end
+  if tlast > 2u
+    let settle = (tlast - 2u) * 1e6
+    echo "settle_us = $&settle"
+  end
+end
+.endc
+.end

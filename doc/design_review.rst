@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
+corners with real loads. Each finding below was shown with a failing case, and the plan was changed
+before design started. A second reading of the plan later added two cases on the phase logic and the
+output handshake. No finding was settled by easing a limit.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The npn13G2 slope is NF(T)(kT/q)ln8 with NF = 1.018 and TNF = 1.5e-4/K, so a gain of 8 is
+       about 7% steep. After a 30 C trim the reading is 2.9 C low at -20 C and 6.2 C high at 110 C,
+       and the untrimmed output at fast lies outside the trim's reach.
+     - serious
+     - Cf is padded with Cg for a gain near 7.48 and Cfix adds a fixed step near +20.7 mV, both set
+       from the diode bench. About 0.57 C of curvature remains at each end.
+     - ``diode`` bench, ``trim`` bench at every corner
+   * - 2
+     - With Cf = 0.2 pF the op-amp noise frozen on X at the end of reset alone gives 0.5 to 0.7 mV at
+       VOUT, and all sampled terms together come near 0.9 mV.
+     - serious
+     - Cu = 0.5 pF, a reset Miller capacitor that narrows the sampled bandwidth, at least 30 pF on VCM
+       inside the macro, and a budget for every sampled term.
+     - ``noise`` bench and its integration test on an RC of known kT/C
+   * - 3
+     - An NMOS input switch has 0.2 to 0.35 V of gate drive at slow, 1.08 V and -20 C, and an NMOS
+       feedback switch is off near the top of the output window.
+     - serious
+     - No input switch: D drives Cin directly. S_fb is a transmission gate sized for at most 10 kOhm
+       over 0.28 to 0.90 V.
+     - ``switch`` bench at every corner, ``chain`` at every corner
+   * - 4
+     - An all-low reset state samples the diode at one unit, so the first held value reads near 0 K,
+       and the bias can take up to 20 us to start.
+     - serious
+     - The logic resets into the reset phase with HI on, and HOLD stays low for the first four
+       conversions after RST_N is released or EN rises.
+     - Icarus reset test (``make test-rtl``), ``startup`` bench, ``chain`` bench
+   * - 5
+     - Sized for 1.5 pF alone, the op-amp has 48 to 52 degrees in reset, where it also drives Cf and
+       Cin through the diode's resistance.
+     - serious
+     - Both configurations are sized for 60 degrees with their real loads.
+     - ``loop`` bench, reset and amplify configurations, every corner
+   * - 6
+     - With an rhigh bias the op-amp's GBW falls to 0.65 of typical at slow and -20 C, and settling
+       takes about 1.46 us before parasitics.
+     - serious
+     - rppd in the bias. Beta times GBW of at least 1.3 MHz at slow and -20 C.
+     - ``settle`` bench at slow, ``loop`` bench at fast
+   * - 7
+     - The always-on unit's drain moves by 45 to 65 mV between phases, which with a 5 V Early voltage
+       leaves about +0.95 C at 110 C after trim.
+     - serious
+     - Unit length for at least 20 V of Early voltage, and the term is in the error budget.
+     - ``headroom`` bench printing the 8 I(1x)/I(8x) error at both diode voltages
+   * - 8
+     - If S_az opens before S_rst, its charge on Y passes through Cf onto X while the op-amp still
+       holds X, about 0.7 mV at fast.
+     - serious
+     - The AZ driver waits for S_rst's gate, so S_rst always opens first.
+     - ``pedestal`` bench, design order and S_az forced 300 ns early
+   * - 9
+     - A slow fall on an input switch would still conduct when HI changes.
+     - moderate
+     - Removed with the input switch. The slow fall is used on S_rst, whose op-amp side is the low
+       impedance.
+     - ``sheu`` bench on S_rst at three fall rates
+   * - 10
+     - The output-swing margin was given as 50 mV, but 0.849 V plus 12.8 mV of trim leaves 38 mV to
+       0.90 V.
+     - minor
+     - Margin restated as 37 mV with the pedestal, and the 0.90 V swing is required at 1.08 V and
+       110 C.
+     - not built yet: the fast, 110 C, 1.08 V crossing is listed in signoff/pending
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - HOLD fell on the same clock edge that closes S_rst for the next conversion. An ADC that
+       tracks during HOLD and samples on its falling edge races the reset, which pulls VOUT down by
+       hundreds of millivolts at 110 C as the 1.5 pF load shares charge with X.
+     - serious
+     - A conversion is now four periods (8 us): reset, amplify, hold, and a tail period that keeps
+       the amplify state after HOLD falls. The ADC samples on HOLD's falling edge, with 2 us of held
+       output behind it. This changes the plan's 6 us conversion, and the blanking of four
+       conversions now lasts 32 us.
+     - Icarus reset test (tail period checks), ``chain`` bench reading VOUT at HOLD's fall
+   * - 12
+     - A 1 us EN low pulse between two rising clock edges stops the bias, but the clocked logic never
+       sees it, so HOLD marks conversions valid while the bias restarts. EN falling during HOLD left
+       HOLD high until the next edge, or for good with a stopped clock.
+     - serious
+     - EN low resets the phase logic at once, as RST_N does, and the release of either is
+       synchronised to CLK, which restarts the four-conversion blanking.
+     - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse; the
+       self-checking phase bench is not built yet and is listed in signoff/pending
