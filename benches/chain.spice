@@ -1,7 +1,7 @@
 Oshtrim chain: held output above VCM against 8(kT/q)ln8, code 0
-.include ../spice/core.spice
-.include ../spice/macro.spice
-.include ../spice/oshtrim.spice
+.include spice/core.spice
+.include spice/macro.spice
+.include spice/oshtrim.spice
 
 * Supply ramp through the package resistance
 Vsup sup 0 PWL(0 0 1u {vdd})
@@ -41,14 +41,15 @@ Btk tk 0 V=temper+273.15
 set num_threads=1
 save v(vout) v(vcm) v(hold) v(vdd) v(tk) i(vsup)
 tran 5n 44u
-let hnorm = v(hold)/v(vdd)
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let tend = time[length(time) - 1]
 
 * A failed measurement keeps its old value, so each starts below zero
 let thold = -1
 let trise = -1
-meas tran trise when hnorm=0.5 rise=1
-meas tran thold when hnorm=0.5 fall=1
-if thold > 0
+meas tran trise when v(hold)=$&half rise=1 td=30u
+meas tran thold when v(hold)=$&half fall=1 td=30u
+if (thold > trise) & (trise > 0) & (tend > 43.9u)
   let tread = thold - 20n
   let tstart = thold - 8u
   meas tran vo find v(vout) at=$&tread

@@ -29,14 +29,17 @@ foreach t -20 30 110
   let vd1 = 1e99
   meas tran vd8 find v(d) at=14.9u
   meas tran vd1 find v(d) at=29.9u
+  * a bias stuck at zero current leaves no sensible difference
   if (vd8 lt 1e98) & (vd1 lt 1e98)
     let dvbe = vd8 - vd1
-    set dvbe_$t = "$&dvbe"
-    let count = count + 1
+    if (dvbe gt 0.02) & (dvbe lt 0.12)
+      set dvbe_$t = "$&dvbe"
+      let count = count + 1
+    end
   end
 end
 
-* the three points are needed for the fit
+* Fit over all three temperatures
 setplot const
 if count eq 3
   let kq = 8.617333e-5

@@ -1,4 +1,4 @@
-Oshtrim mirror headroom and ratio, frontend at 8x then 1x
+Oshtrim mirror headroom and 1x/8x current ratio
 
 * supply and enable
 Vsup vsup 0 {vdd}
@@ -8,7 +8,7 @@ Ren en0 en 1k
 
 * bias and front end, HI from a held level through a buffer's impedance
 Xb vdd 0 en pb nb bias
-Vhi hi0 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+Vhi hi0 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 Rhi hi0 hi 1k
 Xf vdd 0 pb hi d frontend
 
@@ -51,62 +51,60 @@ XL29 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .control
 set num_threads=1
 save v(d) v(vdd) v(xf.s7)
-+ @n.xf.xmu0.nsg13_lv_pmos[vdss] @n.xf.xmu1.nsg13_lv_pmos[vdss]
++ @n.xf.xmu0.nsg13_lv_pmos[vdss] @n.xf.xmu1.nsg13_lv_pmos[vdss] @n.xf.xmu7.nsg13_lv_pmos[vdss]
 + @n.xf.xmu0.nsg13_lv_pmos[ids] @n.xf.xmu1.nsg13_lv_pmos[ids]
 + @n.xf.xmu2.nsg13_lv_pmos[ids] @n.xf.xmu3.nsg13_lv_pmos[ids]
 + @n.xf.xmu4.nsg13_lv_pmos[ids] @n.xf.xmu5.nsg13_lv_pmos[ids]
 + @n.xf.xmu6.nsg13_lv_pmos[ids] @n.xf.xmu7.nsg13_lv_pmos[ids]
-tran 20n 40u
 
-* Vsd,sat is PSP's own vdss operating-point output, read by device name
-let vsd0 = v(vdd) - v(d)
-let vsd1 = v(vdd) - v(xf.s7)
-let sat0 = @n.xf.xmu0.nsg13_lv_pmos[vdss]
-let sat1 = @n.xf.xmu1.nsg13_lv_pmos[vdss]
-let u0 = @n.xf.xmu0.nsg13_lv_pmos[ids]
-let usum = u0 + @n.xf.xmu1.nsg13_lv_pmos[ids] + @n.xf.xmu2.nsg13_lv_pmos[ids]
-+ + @n.xf.xmu3.nsg13_lv_pmos[ids] + @n.xf.xmu4.nsg13_lv_pmos[ids]
-+ + @n.xf.xmu5.nsg13_lv_pmos[ids] + @n.xf.xmu6.nsg13_lv_pmos[ids]
-+ + @n.xf.xmu7.nsg13_lv_pmos[ids]
+* Saturation margin at the corner's own temperature, diode at 8 units
+tran 20n 20u
 
-* sentinels: a failed meas keeps the old value
-let vsd0_8 = 1e99
-let vsd1_8 = 1e99
-let sat0_8 = 1e99
-let sat1_8 = 1e99
-let u0_8 = 1e99
-let u0_1 = 1e99
-let usum_8 = 1e99
-meas tran vsd0_8 find vsd0 at=19.9u
-meas tran vsd1_8 find vsd1 at=19.9u
-meas tran sat0_8 find sat0 at=19.9u
-meas tran sat1_8 find sat1 at=19.9u
-meas tran u0_8 find u0 at=19.9u
-meas tran usum_8 find usum at=19.9u
-meas tran u0_1 find u0 at=39.9u
-
-let ok = (vsd0_8 lt 1e98) & (vsd1_8 lt 1e98) & (sat0_8 lt 1e98) & (sat1_8 lt 1e98)
-if ok
-  let m0 = vsd0_8 - abs(sat0_8)
-  let m1 = vsd1_8 - abs(sat1_8)
-  let margin = 1000 * m0
-  if m1 lt m0
-    let margin = 1000 * m1
+* Vsd,sat is PSP's own vdss output, read through the instance path
+let vsd_fixed = v(vdd) - v(d)
+let vsd_steered = v(vdd) - v(xf.s7)
+let sat_fixed = abs(@n.xf.xmu0.nsg13_lv_pmos[vdss])
+let sat_steered = abs(@n.xf.xmu1.nsg13_lv_pmos[vdss])
+let m_fixed = 1000 * (vsd_fixed - sat_fixed)
+let m_steered = 1000 * (vsd_steered - sat_steered)
+let margin_fixed_mv = 1e99
+let margin_steered_mv = 1e99
+meas tran margin_fixed_mv find m_fixed at=9.9u
+meas tran margin_steered_mv find m_steered at=9.9u
+if (margin_fixed_mv lt 1e98) & (margin_steered_mv lt 1e98)
+  let margin = margin_fixed_mv
+  if margin_steered_mv lt margin
+    let margin = margin_steered_mv
   end
   echo "margin_mv = $&margin"
-  let marg0 = 1000 * m0
-  let marg1 = 1000 * m1
-  echo "margin_fixed_mv = $&marg0"
-  echo "margin_steered_mv = $&marg1"
 end
-let ok = (u0_8 lt 1e98) & (u0_1 lt 1e98) & (usum_8 lt 1e98)
-if ok
-  let r8 = 100 * (8 * u0_8 / usum_8 - 1)
-  let r1 = 100 * (8 * u0_1 / usum_8 - 1)
-  let unit = 1e6 * usum_8 / 8
-  echo "ratio_8x_pct = $&r8"
-  echo "ratio_1x_pct = $&r1"
-  echo "unit_ua = $&unit"
+
+* Diode current ratio, 8 I(1x) / I(8x), at both ends of the range
+* The diode current is the sum of the unit drain currents, since the steering
+* switch on the replica side is off at 8x and Cin carries no DC.
+foreach t -20 110
+  option temp=$t
+  tran 20n 20u
+  let i_fixed = @n.xf.xmu0.nsg13_lv_pmos[ids]
+  let i_all = i_fixed + @n.xf.xmu1.nsg13_lv_pmos[ids] + @n.xf.xmu2.nsg13_lv_pmos[ids]
+  + + @n.xf.xmu3.nsg13_lv_pmos[ids] + @n.xf.xmu4.nsg13_lv_pmos[ids]
+  + + @n.xf.xmu5.nsg13_lv_pmos[ids] + @n.xf.xmu6.nsg13_lv_pmos[ids]
+  + + @n.xf.xmu7.nsg13_lv_pmos[ids]
+  let i8 = 1e99
+  let i1 = 1e99
+  meas tran i8 find i_all at=9.9u
+  meas tran i1 find i_fixed at=19.9u
+  if (i8 lt 1e98) & (i1 lt 1e98) & (abs(i8) gt 0.2u)
+    let ratio = 8 * i1 / i8
+    set ratio_$t = "$&ratio"
+  end
+end
+
+if $?ratio_-20
+  echo "ratio_m20 = $ratio_-20"
+end
+if $?ratio_110
+  echo "ratio_110 = $ratio_110"
 end
 .endc
 .end

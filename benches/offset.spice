@@ -1,7 +1,7 @@
 Oshtrim offset: untrimmed held output error, one mismatch sample a run
-.include ../spice/core.spice
-.include ../spice/macro.spice
-.include phases.spice
+.include spice/core.spice
+.include spice/macro.spice
+.include benches/phases.spice
 
 * Supply and VCM through their source resistances
 Vsup sup 0 {vdd}

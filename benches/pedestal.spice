@@ -1,6 +1,5 @@
 Oshtrim pedestal: zero input, S_rst and S_az opening in both orders
-.include ../spice/core.spice
-.include ../spice/macro.spice
+.include spice/core.spice
 
 * Supply, VCM and EN through their source resistances
 Vsup sup 0 {vdd}
@@ -26,10 +25,18 @@ Xbazf azf azin vdd 0 sg13g2_buf_1
 Xbhi hil hiin vdd 0 sg13g2_buf_1
 Xbfb fbl fbin vdd 0 sg13g2_buf_1
 
-* Design order (S_az waits for S_rst) and S_az forced open 300 ns early
-Xnormal vdd 0 vcm1 vout1 en rstl azl hil fbl 0 0 0 0 0 0 macro
-Xreverse vdd 0 vcm2 vout2 en rstl azf hil fbl 0 0 0 0 0 0 macro
+* Design order: S_az waits for S_rst's gate
+Xbias1 vdd 0 en pb1 nb1 bias
+Xfe1 vdd 0 pb1 hif1 d1 frontend
+Xcore1 vdd 0 vcm1 d1 vout1 pb1 nb1 rstl azl hil fbl hif1 grst1 grst1 0 0 0 0 0 0 core
+XCdec1 vcm1 0 cap_cmim w=141u l=141u
 Xload1 vout1 0 cap_cmim w=31.6u l=31.6u
+
+* Reverse order: S_az's driver waits for nothing and opens 300 ns early
+Xbias2 vdd 0 en pb2 nb2 bias
+Xfe2 vdd 0 pb2 hif2 d2 frontend
+Xcore2 vdd 0 vcm2 d2 vout2 pb2 nb2 rstl azf hil fbl hif2 grst2 0 0 0 0 0 0 0 core
+XCdec2 vcm2 0 cap_cmim w=141u l=141u
 Xload2 vout2 0 cap_cmim w=31.6u l=31.6u
 
 * Copies of Cfix, Cf and Cg (keep equal to spice/core.spice) to take out the designed step
@@ -42,7 +49,7 @@ Xcg nf 0 cap_cmim w=4.76u l=4.76u
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
-let ratio = abs(i(vcfix)) / abs(i(vcf))
+let ratio = mag(i(vcfix)) / mag(i(vcf))
 save v(vout1) v(vout2) v(vcm1) v(vcm2)
 tran 5n 5.5u
 let v1 = -1
@@ -51,7 +58,7 @@ meas tran v1 find v(vout1) at=5.48u
 meas tran c1 find v(vcm1) at=5.48u
 meas tran v2 find v(vout2) at=5.48u
 meas tran c2 find v(vcm2) at=5.48u
-let ratio = ac1.ratio[0]
+let ratio = ac1.ratio
 if v1 > 0
   let ped = (v1 - c1 - c1 * ratio) * 1000
   echo "pedestal_mv = $&ped"

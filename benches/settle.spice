@@ -1,7 +1,7 @@
 Oshtrim settling: amplify edge to within 0.25 mV of the held value
-.include ../spice/core.spice
-.include ../spice/macro.spice
-.include phases.spice
+.include spice/core.spice
+.include spice/macro.spice
+.include benches/phases.spice
 
 * Supply and VCM through their source resistances
 Vsup sup 0 {vdd}
@@ -25,7 +25,7 @@ Xload vout 0 cap_cmim w=31.6u l=31.6u
 .control
 set num_threads=1
 save v(vout)
-tran 2n 6.1u maxstep=5n
+tran 2n 6.1u 0 5n
 let final = -1
 meas tran final find v(vout) at=5.98u
 if final > 0

@@ -1,5 +1,5 @@
 * Oshtrim amplifier core: CDS switched-capacitor gain stage with its switches, drivers and trim
-.subckt core VDD VSS VCM D VOUT PB NB RST AZ HI FB HIF T5 T4 T3 T2 T1 T0
+.subckt core VDD VSS VCM D VOUT PB NB RST AZ HI FB HIF GRST AZWAIT T5 T4 T3 T2 T1 T0
 
 * Input and feedback capacitors, Cu = 0.5 pF (18.2 um square)
 XCin1 X D cap_cmim w=18.2u l=18.2u
@@ -12,11 +12,14 @@ XCin7 X D cap_cmim w=18.2u l=18.2u
 XCin8 X D cap_cmim w=18.2u l=18.2u
 XCf X Y cap_cmim w=18.2u l=18.2u
 
-* Gain padding: Cg brings Cin/(Cf+Cg) to the diode's slope fit
-XCg X Y cap_cmim w=4.76u l=4.76u
+* Gain padding
+* Cg (42.8 fF) sets Cin/(Cf+Cg) to 7.369, the diode bench's least-squares slope fit at tt.
+XCg X Y cap_cmim w=5.29u l=5.29u
 
-* Fixed step: bottom plate VCM in reset, VSS in amplify, +20.7 mV at VOUT
-XCfix X BFIX cap_cmim w=4.91u l=4.91u
+* Fixed step
+* Cfix (41.6 fF) steps its bottom plate from VCM to VSS at the amplify edge, +23.0 mV at VOUT,
+* the intercept of the same fit.
+XCfix X BFIX cap_cmim w=5.21u l=5.21u
 Xfixh BFIX STEPB VCM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xfixl BFIX STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -24,8 +27,10 @@ Xfixl BFIX STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 * S_rst is narrow and opened slowly, so its channel charge leaves through the op-amp output
 Xsrst X GRST VOUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsaz Y GAZ VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsfbn Y GFB VOUT VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsfbp Y GFBB VOUT VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* S_fb carries VOUT up to 0.9 V; at slow and -20 C a 1u/2u gate reached 79 kOhm there,
+* 6u/12u stays near 7.6 kOhm.
+Xsfbn Y GFB VOUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xsfbp Y GFBB VOUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * Op-amp, reset Miller capacitor switched by the AZ gate
 Xamp VDD VSS PB VCM X VOUT GAZ opamp
@@ -33,10 +38,14 @@ Xamp VDD VSS PB VCM X VOUT GAZ opamp
 * Trim on X, T held at VCM while S_az is closed
 Xtrim VDD VSS VCM X STEP GAZ T5 T4 T3 T2 T1 T0 trim
 
-* Drivers: S_rst falls slowly, S_az waits for S_rst's gate
-Xdrst VDD VSS NB RST VDD GRST GRSTB driver fall=1
-Xdaz VDD VSS NB AZ GRST GAZ GAZB driver fall=8
-Xdfb VDD VSS NB FB VDD GFB GFBB driver fall=8
+* Drivers
+* S_rst's gate falls at about 10 V/us, the slow regime of the charge-injection
+* analysis, so most of its channel charge leaves through the op-amp output.
+* S_az's driver holds its gate until AZWAIT is near 0.5 V. The macro ties AZWAIT to
+* S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces the reverse.
+Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
+Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8
+Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8
 
 * Amplify step and diode steering follow S_fb's closing
 Xstep STEP GFB VDD VSS sg13g2_buf_1

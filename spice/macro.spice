@@ -3,7 +3,7 @@
 
 Xbias VDD VSS EN PB NB bias
 Xfe VDD VSS PB HIF D frontend
-Xcore VDD VSS VCM D VOUT PB NB RSTL AZL HIL FBL HIF T5 T4 T3 T2 T1 T0 core
+Xcore VDD VSS VCM D VOUT PB NB RSTL AZL HIL FBL HIF GRST GRST T5 T4 T3 T2 T1 T0 core
 
 * VCM decoupling, 6 x 5 pF
 XCdec1 VCM VSS cap_cmim w=57.7u l=57.7u
