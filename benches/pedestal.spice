@@ -41,10 +41,10 @@ Xload2 vout2 0 cap_cmim w=31.6u l=31.6u
 
 * Copies of Cfix, Cf and Cg (keep equal to spice/core.spice) to take out the designed step
 Vcfix nfix 0 DC 0 AC 1
-Xcfix nfix 0 cap_cmim w=4.91u l=4.91u
+Xcfix nfix 0 cap_cmim w=5.21u l=5.21u
 Vcf nf 0 DC 0 AC 1
 Xcf nf 0 cap_cmim w=18.2u l=18.2u
-Xcg nf 0 cap_cmim w=4.76u l=4.76u
+Xcg nf 0 cap_cmim w=5.29u l=5.29u
 
 .control
 set num_threads=1

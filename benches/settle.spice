@@ -29,16 +29,9 @@ tran 2n 6.1u 0 5n
 let final = -1
 meas tran final find v(vout) at=5.98u
 if final > 0
-  let high = final + 0.25m
-  let low = final - 0.25m
-  let tup = -1
-  let tdown = -1
-  meas tran tup when v(vout)=$&high cross=last
-  meas tran tdown when v(vout)=$&low cross=last
-  let tlast = tup
-  if tdown > tup
-    let tlast = tdown
-  end
+  let verr = abs(v(vout) - final)
+  let tlast = -1
+  meas tran tlast when verr=0.25m cross=last
   if tlast > 2u
     let settle = (tlast - 2u) * 1e6
     echo "settle_us = $&settle"

@@ -45,12 +45,12 @@ Xtrim VDD VSS VCM X STEP GAZ T5 T4 T3 T2 T1 T0 trim
 * S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces the reverse.
 Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
 Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8
-Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8
+Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8 delay=50f
 
 * Amplify step and diode steering follow S_fb's closing
 Xstep STEP GFB VDD VSS sg13g2_buf_1
 Xstepb STEPB STEP VDD VSS sg13g2_inv_1
-Xhi HIF HI GFBB VDD VSS sg13g2_or2_1
+Xhi HIF HI GAZ VDD VSS sg13g2_or2_1
 
 * Estimated wire loads
 Cwx X VSS 30f

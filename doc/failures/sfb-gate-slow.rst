@@ -10,9 +10,9 @@ Cause: at 1.08 V, ss and -20 C the worst point is near 0.54 V, where each device
 body effect on top. Both conduct in weak inversion there. The narrow devices are also weaker than
 their width suggests, so the resistance falls faster than 1/W as they widen.
 
-Fix, not yet applied (the core is not ours to edit): private sweeps of the gate alone at slow
-gave 7.6 kOhm for NMOS 6u with PMOS 12u and the well at VDD, and 6.8 kOhm for NMOS 3u with PMOS 6u
-and the PMOS well tied to its VOUT side. NMOS 5u with PMOS 10u gives 9.7 kOhm, too close to the
-limit. A PMOS wider than about 12 um a finger reads weaker per micron in the kit's
-model (a 32 um PMOS made the gate worse, not better), so the PMOS should be drawn as fingers of
-at most 12 um.
+Fix: the core now uses NMOS 6u with PMOS 12u and the PMOS well at VDD, which the private sweeps
+of the gate alone at slow put at 7.6 kOhm. NMOS 3u with PMOS 6u and the PMOS well tied to its VOUT
+side gave 6.8 kOhm, and NMOS 5u with PMOS 10u gave 9.7 kOhm, too close to the limit. A PMOS wider
+than about 12 um a finger reads weaker per micron in the kit's model (a 32 um PMOS made the gate
+worse, not better), so the PMOS is drawn as fingers of at most 12 um. The switch bench at slow is
+rerun in the full sign-off run.
