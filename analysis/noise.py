@@ -1,4 +1,4 @@
-"""Integration of ngspice .noise spectra into rms voltages, and their power sum."""
+"""Sampled noise of the Oshtrim core from ngspice .noise spectra."""
 
 import math
 from pathlib import Path
@@ -7,6 +7,17 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 BOLTZMANN = 1.380649e-23
+
+# The reset sample and the held output are about 3 us apart, and correlated double
+# sampling cancels noise slower than that, so the band starts at 1/(2 pi 3 us).
+LOW_HZ = 5e4
+HIGH_HZ = 1e10
+
+# The quiet stand-ins match the real diode and pin only closely, so a quiet run may
+# come out this fraction of power above the full one where their sources add nothing.
+MISMATCH = 0.02
+
+SPECTRA = ("reset_quiet", "reset_diode", "reset_vcm", "hold_quiet", "hold_diode", "hold_vcm")
 
 
 class SpectrumError(ValueError):
@@ -50,6 +61,8 @@ def integrate_rms(frequency, density, low=None, high=None):
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
+    if low is not None and high is not None and low >= high:
+        raise SpectrumError(f"empty band from {low} to {high} Hz")
     keep = np.ones(frequency.shape, dtype=bool)
     if low is not None:
         keep &= frequency >= low
@@ -64,6 +77,25 @@ def integrate_rms(frequency, density, low=None, high=None):
 
 def spectrum_rms(path, low=None, high=None):
     return integrate_rms(*read_spectrum(path), low=low, high=high)
+
+
+def excess_density(total, quiet):
+    """Density of the sources that a quiet run leaves out: sqrt(S_total - S_quiet).
+
+    Both arguments are (frequency, density) pairs on the same grid. The sources
+    are independent, so their powers subtract. A quiet run with more noise than
+    the full one means the two runs differ in more than the quiet sources.
+    """
+    f_total, d_total = total
+    f_quiet, d_quiet = quiet
+    if f_total.shape != f_quiet.shape or not np.allclose(f_total, f_quiet, rtol=1e-9, atol=0):
+        raise SpectrumError("the two spectra are not on the same frequency grid")
+    difference = d_total**2 - d_quiet**2
+    floor = -MISMATCH * np.maximum(d_total**2, d_quiet**2)
+    if np.any(difference < floor):
+        worst = float(f_total[np.argmin(difference - floor)])
+        raise SpectrumError(f"the quiet run is noisier than the full one near {worst:.3g} Hz")
+    return np.sqrt(np.clip(difference, 0, None))
 
 
 def power_sum(terms):
@@ -82,3 +114,43 @@ def ktc_rms(capacitance, temperature):
     if capacitance <= 0 or temperature <= 0:
         raise ValueError("capacitance and temperature must be positive")
     return math.sqrt(BOLTZMANN * temperature / capacitance)
+
+
+def sampled_terms(folder, low=LOW_HZ, high=HIGH_HZ):
+    """Rms terms at VOUT, in V, from the spectra that benches/noise.spice writes.
+
+    reset: op-amp and switch noise left on the X island at the end of reset
+    diode: diode and mirror noise at eight units in reset and at one unit in hold
+    vcm: the VCM pin's noise, sampled in reset and live in hold
+    hold: op-amp noise at VOUT while it is held
+    """
+    folder = Path(folder)
+    spectra = {name: read_spectrum(folder / f"{name}.txt") for name in SPECTRA}
+
+    def rms(density):
+        return integrate_rms(spectra["reset_quiet"][0], density, low, high)
+
+    reset = rms(spectra["reset_quiet"][1])
+    hold = rms(spectra["hold_quiet"][1])
+    diode = power_sum([rms(excess_density(spectra["reset_diode"], spectra["reset_quiet"])),
+                       rms(excess_density(spectra["hold_diode"], spectra["hold_quiet"]))])
+    vcm = power_sum([rms(excess_density(spectra["reset_vcm"], spectra["reset_quiet"])),
+                     rms(excess_density(spectra["hold_vcm"], spectra["hold_quiet"]))])
+    terms = {"reset": reset, "diode": diode, "vcm": vcm, "hold": hold}
+    terms["sampled"] = power_sum([reset, diode, vcm, hold])
+    return terms
+
+
+def read_gains(path):
+    """Noise gain (X to VOUT) and signal gain (D to VOUT) that the bench measured."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpectrumError(f"{path}: no such gain file")
+    fields = path.read_text().split()
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise SpectrumError(f"{path}: not a number in {fields!r}") from None
+    if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise SpectrumError(f"{path}: expected two positive gains, got {fields!r}")
+    return values[0], values[1]

@@ -1,9 +1,9 @@
-* Two-stage Miller op-amp, PMOS input pair, reset Miller capacitor switched by RSTC
+* Two-stage Miller op-amp with a PMOS input pair and a reset Miller capacitor
 .subckt opamp VDD VSS PB INP INN OUT RSTC
 
-* Tail: 8 PB units, 8 uA at 30 C
-* The pair runs in weak inversion, so gm tracks I/T and the bandwidth holds
-* steady over temperature with the PTAT bias.
+* Tail, 12 PB units (12 uA at 30 C)
+* The split of the units, 12 here and 15 in the second stage, sets the sampled
+* noise against the output slew rate.
 XMt1 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt2 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt3 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -12,54 +12,92 @@ XMt5 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt6 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt7 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt8 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt9 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt10 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt11 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt12 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Input pair, wide for weak inversion at 4 uA each
-XM1 N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2 O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Input pair, six 10 um fingers a side
+* Fingers wider than about 20 um show a higher threshold in the kit model, which
+* lifts TAIL into the tail units' headroom at 1.08 V and -20 C.
+XM1a N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1b N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1c N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1d N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1e N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1f N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2a O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2b O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2c O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2d O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2e O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2f O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* NMOS loads, long so their noise stays below the pair's
-XM3 N1 N1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 O1 N1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS mirror loads
+* Wide, so N1 stays low. The full tail current then leaves M1 saturated with INN
+* at 0 V (longer loads let the loop latch with OUT at VSS), and at fast the mirror
+* output stays saturated with O1 at the second stage's Vgs, which keeps A0 above
+* 74 dB. Their length keeps their noise near the pair's.
+XM3 N1 N1 VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 O1 N1 VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Second stage: 5 load-sized units against 20 PB units, so its gate sits at the
-* loads' Vgs and the systematic offset is nil
-XM6a OUT O1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6b OUT O1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6c OUT O1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6d OUT O1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6e OUT O1 VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Second stage
+XM6a OC O1 VSS VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM6b OC O1 VSS VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM6c OC O1 VSS VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM6d OC O1 VSS VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Second-stage source: 20 PB units, 20 uA at 30 C
-XMs1 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs2 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs3 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs4 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs5 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs6 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs7 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs8 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs9 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs10 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs11 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs12 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs13 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs14 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs15 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs16 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs17 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs18 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs19 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMs20 OUT PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Output cascode
+* The lv NMOS reaches a gm/gds of about 40, so without it the gain stays near 60 dB.
+XMc OUT VC OC VSS sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* Miller compensation, 1 pF with a nulling resistor above 1/gm2
-XRz O1 M VSS rppd w=1u l=20u
-XCc M OUT cap_cmim w=25.8u l=25.8u
+* Cascode bias, one PB unit into a stacked replica
+* XMbb runs in triode and puts OC near 0.13 V, so OUT can still reach 0.28 V.
+XMbp VC PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMbc VC VC S1 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb S1 VC VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCvc VC VSS cap_cmim w=20u l=20u
 
-* Reset Miller capacitor, 9 pF more while RSTC is high
-* The switch sits on the low side, near 0.45 V, where a plain NMOS conducts
-* well at 1.08 V. Its 4 um width keeps it well below Rz.
+* Local gate for the second-stage source, a replica of the cascode bias into a PMOS unit
+* OUT swings 0.36 V at every amplify edge. On PB, the second-stage units' gate-drain
+* overlap moved the shared bias by about 2 mV and the diode's current with it, and
+* the held output drifted by 0.8 mV while the bias recovered. The 9.4 pF cap keeps
+* this node's own noise out of the reset sample. XMbb2 is longer than XMbb because
+* the replica's drain sits higher, and it keeps the op-amp within 29 uA at tt.
+XMbc2 PBS VC S2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbb2 S2 VC VSS VSS sg13_lv_nmos w=1u l=6.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd PBS PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCpbs PBS VDD cap_cmim w=79u l=79u
+
+* Second-stage source, 15 units on the local gate
+XMs1 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs2 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs3 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs4 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs5 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs6 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs7 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs8 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs9 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs10 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs11 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs12 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs13 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs14 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMs15 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* Miller compensation, 2.17 pF and about 4.2 kOhm
+* Cc gives beta*GBW of 1.3 MHz in amplify at slow and -20 C.
+XRz O1 M VSS rppd w=1u l=16u
+XCc M OUT cap_cmim w=38u l=38u
+
+* Reset Miller capacitor, 29.4 pF while RSTC is high
+* About 14 times Cc rather than 10, because the sampled reset noise still falls
+* with it. The park device gives MX a DC path when RSTC is low, since the off
+* switch alone leaves it floating and the operating point fails at -20 C.
 XMr M RSTC MX VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCx MX OUT cap_cmim w=77.4u l=77.4u
+XCx MX OUT cap_cmim w=140u l=140u
+XMpk MX RSTC OUT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Wire estimates
 CwT TAIL VSS 10f

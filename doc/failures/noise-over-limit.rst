@@ -10,7 +10,7 @@ capacitor grows, because S_rst's own noise and the second stage's noise reach X 
 between the reset loop's crossing and the corner of S_rst with X, a few MHz higher. The held output carries
 the first stage's noise times the noise gain of 8.9 up to the amplify crossing.
 
-Fix: 12 tail units and 16 in the second stage, with a 2.17 pF Miller capacitor (beta*GBW still
-1.3 MHz at slow) and a 29.4 pF reset capacitor, about 14 times rather than 10. The noise bench at
-tt then gives 0.48 mV. The cost is the slew rate: a large step gives 3.6 V/us at tt but 2.6 V/us at
-slow, below the 3 V/us of the plan.
+Fix: 12 tail units and 15 in the second stage, with a 2.17 pF Miller capacitor (beta*GBW of
+1.41 MHz at slow in the loop bench) and a 29.4 pF reset capacitor, about 14 times rather than 10.
+The noise bench at tt then gives 0.494 mV, close to the limit. The cost is the slew rate: a large
+step gives 3.6 V/us at tt but 2.4 V/us at slow, below the 3 V/us of the plan.

@@ -10,6 +10,8 @@ longer channel hardly helps (16u/16u still gave about 50), so each NMOS-loaded s
 32 dB.
 
 Fix: the second stage now has an NMOS cascode, biased from one PB unit through a stacked replica
-so that OC sits near 0.13 V. The loop bench gives 84.7 dB at tt and 85.8 dB at slow at the held
-output level. At fast it gives 69.7 dB, still short of 74 dB, because OC rises to about 0.25 V
-there and the first-stage mirror output sits low.
+so that OC sits near 0.13 V. With 4u/4u mirror loads the loop bench then gave 84.7 dB at tt but
+69.5 dB at fast, where the first stage dropped to about 22 dB because O1, at the second stage's
+Vgs, sat only 0.23 V above VSS against 0.40 V on the loads' gates. Wider 8u/4u loads bring N1 down
+to 0.29 V at fast, and the loop bench gives 83.5 dB at tt, 84.5 dB at slow and 76.1 dB at fast at
+the held output level.

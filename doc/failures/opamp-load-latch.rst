@@ -11,5 +11,6 @@ for it at fast. N1 rises to TAIL, M1 drops out of saturation and M2 takes the cu
 O1 rises, the second stage pulls OUT down and the feedback through S_rst holds INN low. The state
 is consistent, so the solver and a supply ramp can both land in it.
 
-Fix: 4u/4u loads, which carry the full tail current with N1 at about 0.41 V at fast. The loop bench
-then converges at all three corners. The loads' extra gm costs about 2% of sampled noise.
+Fix: wider loads, 4u/4u and now 8u/4u, which carry the full tail current with N1 well below
+TAIL. With 8u/4u N1 sits at 0.29 V at fast in unity feedback, and the loop bench converges at all
+three corners. The loads' extra gm costs about 1% of sampled noise.

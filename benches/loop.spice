@@ -1,0 +1,130 @@
+Oshtrim op-amp loop gain in the reset and amplify configurations
+
+* One configuration: bias, front end, the core's capacitors and switches, op-amp
+* The front end stays in for amplify too. Its diode at one unit is about 27 kOhm in
+* series with Cin, which raises beta above about 1.5 MHz and moves the crossing.
+.subckt config VDD VSS OUT RSTC HI GRST GAZ GFB GFBB X G VCM held=0
+Ven en0 VSS dc {vdd}
+Ren en0 en 1k
+Xb VDD VSS en pb nb bias
+Xf VDD VSS pb HI d frontend
+
+* VCM pin through its source resistance, macro decoupling
+Vref ref0 VSS dc {vcm}
+Rref ref0 VCM 10k
+XCd VCM VSS cap_cmim w=141.4u l=141.4u
+
+* Capacitor array on X
+XCin1 X d cap_cmim w=18.2u l=18.2u
+XCin2 X d cap_cmim w=18.2u l=18.2u
+XCin3 X d cap_cmim w=18.2u l=18.2u
+XCin4 X d cap_cmim w=18.2u l=18.2u
+XCin5 X d cap_cmim w=18.2u l=18.2u
+XCin6 X d cap_cmim w=18.2u l=18.2u
+XCin7 X d cap_cmim w=18.2u l=18.2u
+XCin8 X d cap_cmim w=18.2u l=18.2u
+XCf X y cap_cmim w=18.2u l=18.2u
+XCg X y cap_cmim w=5.29u l=5.29u
+XCfix X VSS cap_cmim w=5.21u l=5.21u
+XCtrim X VCM cap_cmim w=5.7u l=5.7u
+
+* Switches, gates held through 1 kOhm
+Xsrst X grst1 OUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsaz y gaz1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsfbn y gfb1 OUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xsfbp y gfbb1 OUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+Rgrst GRST grst1 1k
+Rgaz GAZ gaz1 1k
+Rgfb GFB gfb1 1k
+Rgfbb GFBB gfbb1 1k
+
+* Op-amp, loop broken by a series source at its inverting input
+* The gate is a far higher impedance than X at the crossing, so the voltage
+* ratio alone gives the loop gain.
+Xamp VDD VSS pb VCM G OUT rstc1 opamp
+Rrstc RSTC rstc1 1k
+Vinj G X dc 0 ac 1
+
+* X floats in amplify, so a DC path that is open at the loop's frequencies
+* holds it at VCM + Vos, with OUT at its held level 8(kT/q)ln8 above X.
+Lx X xdc 1e9
+Bx xdc VSS V = v(OUT) - {held}*8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
+
+* Output load and wire estimates
+XCl OUT VSS cap_cmim w=31.6u l=31.6u
+Cwx X VSS 30f
+Cwy y VSS 20f
+Cwo OUT VSS 30f
+Cwd d VSS 50f
+.ends config
+
+* Reset: S_rst and S_az closed, eight units in the diode, reset Miller capacitor in
+* Each configuration has its own supply, bias and front end, so the two loops
+* share nothing.
+Vsr supr 0 {vdd}
+Rsr supr vddr 10
+Vhr hr 0 {vdd}
+Vlr lr 0 0
+Xreset vddr 0 outr hr hr hr hr lr hr xr gr vcmr config
+
+* Amplify: S_fb closed, one unit in the diode
+Vsa supa 0 {vdd}
+Rsa supa vdda 10
+Vha ha 0 {vdd}
+Vla la 0 0
+Xamplify vdda 0 outa la la la la ha la xa ga vcma config held=1
+
+* Start points for the operating point
+* Without the first, the fast corner can settle with X below ground and S_rst
+* conducting. The bias nodes help the solver past the bias blocks' zero-current
+* state at slow.
+.nodeset v(xa)=0.3 v(outa)=0.75
+.nodeset v(xreset.pb)=0.65 v(xamplify.pb)=0.65 v(xr)=0.3 v(outr)=0.3
+
+.control
+set num_threads=1
+save v(outr) v(xr) v(gr) v(outa) v(xa) v(ga) v(vcma)
+ac dec 50 10 1g
+
+* Loop gains and the open-loop gain in amplify
+let loopr = -v(xr)/v(gr)
+let loopa = -v(xa)/v(ga)
+let magr = db(loopr)
+let maga = db(loopa)
+let phr = 180/pi*cph(loopr)
+let pha = 180/pi*cph(loopa)
+let gaina = db(v(outa)/(v(ga)-v(vcma)))
+
+* Crossings and phase margins, nothing printed for a loop that never crosses
+let fcr = -1
+let fca = -1
+meas ac fcr when magr=0 fall=1
+meas ac fca when maga=0 fall=1
+let pcr = -999
+let pca = -999
+if fcr > 0
+  meas ac pcr find phr at=$&fcr
+end
+if fca > 0
+  meas ac pca find pha at=$&fca
+end
+let a0 = -999
+meas ac a0 find gaina at=100
+
+if pcr > -999
+  let pm = 180 + pcr
+  echo "pm_deg = $&pm"
+  let f = fcr/1e6
+  echo "ugf_reset_mhz = $&f"
+end
+if pca > -999
+  let pm = 180 + pca
+  echo "pm_deg = $&pm"
+  let f = fca/1e6
+  echo "ugf_amplify_mhz = $&f"
+end
+if a0 > -999
+  echo "a0_db = $&a0"
+end
+.endc
+.end

@@ -1,0 +1,178 @@
+Oshtrim sampled output noise, estimated from .noise
+* ngspice has no periodic noise analysis, so each sampled quantity comes from a
+* .noise run in the configuration it is sampled in. Every spectrum goes to a file
+* in the run folder, and benches/noise_post.py integrates and sums them.
+
+* Core around X with the op-amp and the output load, switch gates through 1 kOhm
+* BOT takes the bottom plates of Cfix and the trim bridge.
+.subckt array VDD VSS PB D VCM INP BOT OUT X Y RSTC GRST GAZ GFB GFBB
+XCin1 X D cap_cmim w=18.2u l=18.2u
+XCin2 X D cap_cmim w=18.2u l=18.2u
+XCin3 X D cap_cmim w=18.2u l=18.2u
+XCin4 X D cap_cmim w=18.2u l=18.2u
+XCin5 X D cap_cmim w=18.2u l=18.2u
+XCin6 X D cap_cmim w=18.2u l=18.2u
+XCin7 X D cap_cmim w=18.2u l=18.2u
+XCin8 X D cap_cmim w=18.2u l=18.2u
+XCf X Y cap_cmim w=18.2u l=18.2u
+XCg X Y cap_cmim w=5.29u l=5.29u
+XCfix X BOT cap_cmim w=5.21u l=5.21u
+XCtrim X BOT cap_cmim w=5.7u l=5.7u
+
+Xsrst X grst1 OUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsaz Y gaz1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsfbn Y gfb1 OUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xsfbp Y gfbb1 OUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+Rgrst GRST grst1 1k
+Rgaz GAZ gaz1 1k
+Rgfb GFB gfb1 1k
+Rgfbb GFBB gfbb1 1k
+
+Xamp VDD VSS PB INP X OUT rstc1 opamp
+Rrstc RSTC rstc1 1k
+
+XCl OUT VSS cap_cmim w=31.6u l=31.6u
+Cwx X VSS 30f
+Cwy Y VSS 20f
+Cwo OUT VSS 30f
+Cwd D VSS 50f
+.ends array
+
+* VCM pin: 10 kOhm source and the macro's 30 pF
+.subckt vcmpin VSS VCM
+Vref ref0 VSS dc {vcm}
+Rref ref0 VCM 10k
+XCd VCM VSS cap_cmim w=141.4u l=141.4u
+.ends vcmpin
+
+.subckt vcmquiet VSS VCM
+Vref ref0 VSS dc {vcm}
+Rref ref0 VCM 10k noisy=0
+XCd VCM VSS cap_cmim w=141.4u l=141.4u
+.ends vcmquiet
+
+* Diode replaced by its small-signal resistance, without noise
+.subckt diodequiet VSS D vd=0.7 rd=3.3k
+Vd d0 VSS dc {vd}
+Rd d0 D {rd} noisy=0
+.ends diodequiet
+
+* Supply and bias, shared by every configuration
+Vsup sup 0 dc {vdd}
+Rsup sup vdd 10
+Ven en0 0 dc {vdd}
+Ren en0 en 1k
+Xb vdd 0 en pb nb bias
+
+* Gate levels
+Vhigh high 0 dc {vdd}
+Vlow low 0 dc 0
+
+* Input source that .noise asks for, tied to nothing else
+Vin in 0 dc 0 ac 1
+Rin in 0 1k noisy=0
+
+* Charge left on the X island at the end of reset, as a step at VOUT:
+* Y - gx X + gd D + kb VCM. The weights gx and gd are node voltages set from the
+* gains measured below, so the noise analysis sees them as constants. kb is
+* (Cfix + trim bridge)/(Cf + Cg), whose bottom plates sit at VCM in reset.
+Vwx wx 0 dc 8.9
+Vwd wd 0 dc 7.5
+.param kb = 0.168
+
+* Every configuration comes twice or three times: once with the diode and the
+* VCM pin quiet, and once with each of them real. The post subtracts the quiet
+* run's power to get the diode and VCM terms on their own.
+
+* Reset, quiet diode and VCM: op-amp and switches
+Xdrq 0 drq diodequiet vd=0.75 rd=3.3k
+Xvrq 0 vcmrq vcmquiet
+Xarq vdd 0 pb drq vcmrq vcmrq vcmrq outrq xrq yrq high high high low high array
+Bqrq qrq 0 V = v(yrq) - v(wx)*v(xrq) + v(wd)*v(drq) + {kb}*v(vcmrq)
+
+* Reset, real diode at eight units
+Xfrd vdd 0 pb high drd frontend
+Xvrd 0 vcmrd vcmquiet
+Xard vdd 0 pb drd vcmrd vcmrd vcmrd outrd xrd yrd high high high low high array
+Bqrd qrd 0 V = v(yrd) - v(wx)*v(xrd) + v(wd)*v(drd) + {kb}*v(vcmrd)
+
+* Reset, real VCM pin
+Xdrv 0 drv diodequiet vd=0.75 rd=3.3k
+Xvrv 0 vcmrv vcmpin
+Xarv vdd 0 pb drv vcmrv vcmrv vcmrv outrv xrv yrv high high high low high array
+Bqrv qrv 0 V = v(yrv) - v(wx)*v(xrv) + v(wd)*v(drv) + {kb}*v(vcmrv)
+
+* Hold, quiet diode and VCM: op-amp noise at VOUT, and the two gains
+* X floats in amplify, so a DC path that is open at these frequencies holds it
+* at VCM + Vos with VOUT at its held level.
+Vgd dhq0 0 dc 0.68 ac 0
+Rgd dhq0 dhq 26.6k noisy=0
+Xvhq 0 vcmhq vcmquiet
+Vgx inphq vcmhq dc 0 ac 1
+Xahq vdd 0 pb dhq vcmhq inphq 0 outhq xhq yhq low low low high low array
+Lxhq xhq xdchq 1e9
+Bxhq xdchq 0 V = v(outhq) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
+
+* Hold, real diode at one unit
+Xfhd vdd 0 pb low dhd frontend
+Xvhd 0 vcmhd vcmquiet
+Xahd vdd 0 pb dhd vcmhd vcmhd 0 outhd xhd yhd low low low high low array
+Lxhd xhd xdchd 1e9
+Bxhd xdchd 0 V = v(outhd) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
+
+* Hold, real VCM pin
+Xdhv 0 dhv diodequiet vd=0.68 rd=26.6k
+Xvhv 0 vcmhv vcmpin
+Xahv vdd 0 pb dhv vcmhv vcmhv 0 outhv xhv yhv low low low high low array
+Lxhv xhv xdchv 1e9
+Bxhv xdchv 0 V = v(outhv) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
+
+* Start the floating islands near their held levels
+.nodeset v(xhq)=0.3 v(outhq)=0.75 v(xhd)=0.3 v(outhd)=0.75 v(xhv)=0.3 v(outhv)=0.75
+
+* rppd into an ideal 0.5 pF, whose noise must come to kT/C
+Vrp rp0 0 dc 0
+XRp rp0 rp 0 rppd w=1u l=20u
+Cp rp 0 0.5p
+
+.control
+set num_threads=1
+op
+
+* Gains at 1 kHz: X offset to VOUT, then D to VOUT
+ac lin 1 1k 1k
+let gain = mag(v(outhq))
+set gx = $&gain
+alter vgx acmag=0
+alter vgd acmag=1
+ac lin 1 1k 1k
+let gain = mag(v(outhq))
+set gd = $&gain
+echo "$gx $gd" > gains.txt
+alter vwx dc=$gx
+alter vwd dc=$gd
+
+* Spectra to 10 GHz, far beyond every bandwidth here
+noise v(qrq) vin dec 20 1k 10g
+setplot previous
+wrdata reset_quiet.txt onoise_spectrum
+noise v(qrd) vin dec 20 1k 10g
+setplot previous
+wrdata reset_diode.txt onoise_spectrum
+noise v(qrv) vin dec 20 1k 10g
+setplot previous
+wrdata reset_vcm.txt onoise_spectrum
+noise v(outhq) vin dec 20 1k 10g
+setplot previous
+wrdata hold_quiet.txt onoise_spectrum
+noise v(outhd) vin dec 20 1k 10g
+setplot previous
+wrdata hold_diode.txt onoise_spectrum
+noise v(outhv) vin dec 20 1k 10g
+setplot previous
+wrdata hold_vcm.txt onoise_spectrum
+noise v(rp) vin dec 20 1k 10g
+setplot previous
+wrdata rppd.txt onoise_spectrum
+.endc
+.end
