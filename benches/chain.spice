@@ -40,7 +40,8 @@ Btk tk 0 V=temper+273.15
 .control
 set num_threads=1
 save v(vout) v(vcm) v(hold) v(vdd) v(tk) i(vsup)
-tran 5n 44u
+* Power-up from rest: every node starts at zero with the supply
+tran 5n 44u uic
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let tend = time[length(time) - 1]
 
