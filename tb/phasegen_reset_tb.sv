@@ -105,6 +105,7 @@ module phasegen_reset_tb;
     #1 check_reset_state("EN held low over clock edges");
 
     $display("phasegen reset test: %0d checks, %0d failures, %0d unknown outputs", checks, failures, unknowns);
+    $display("unknown_outputs = %0d", unknowns);
     if (failures != 0 || unknowns != 0 || checks == 0) $fatal(1, "phasegen reset test failed");
     $finish;
   end
