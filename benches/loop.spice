@@ -77,9 +77,12 @@ Xamplify vdda 0 outa la la la la ha la xa ga vcma config held=1
 * Start points for the operating point
 * Without the first, the fast corner can settle with X below ground and S_rst
 * conducting. The bias nodes help the solver past the bias blocks' zero-current
-* state at slow.
+* state at slow. With the 0.5 um input pair the typical corner's operating point
+* fails unless the op-amp's first-stage nodes start near their levels too.
 .nodeset v(xa)=0.3 v(outa)=0.75
 .nodeset v(xreset.pb)=0.65 v(xamplify.pb)=0.65 v(xr)=0.3 v(outr)=0.3
+.nodeset v(xamplify.xamp.tail)=0.75 v(xamplify.xamp.n1)=0.3 v(xamplify.xamp.o1)=0.28
+.nodeset v(xreset.xamp.tail)=0.75 v(xreset.xamp.n1)=0.3 v(xreset.xamp.o1)=0.28
 
 .control
 set num_threads=1

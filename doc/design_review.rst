@@ -46,7 +46,8 @@ Findings
      - serious
      - The logic resets into the reset phase with HI on, and HOLD stays low for the first four
        conversions after RST_N is released or EN rises.
-     - Icarus reset test (``make test-rtl``), ``startup`` bench, ``chain`` bench
+     - Icarus reset test (``make test-rtl`` and the ``phase_bench`` command), ``startup`` bench,
+       ``chain`` bench
    * - 5
      - Sized for 1.5 pF alone, the op-amp has 48 to 52 degrees in reset, where it also drives Cf and
        Cin through the diode's resistance.
@@ -83,7 +84,7 @@ Findings
      - minor
      - Margin restated as 37 mV with the pedestal, and the 0.90 V swing is required at 1.08 V and
        110 C.
-     - not built yet: the fast, 110 C, 1.08 V crossing is listed in signoff/pending
+     - not run yet: the fast, 110 C, 1.08 V crossing is on the pending list
 
 Second reading of the plan
 --------------------------
@@ -115,4 +116,4 @@ Second reading of the plan
      - EN low resets the phase logic at once, as RST_N does, and the release of either is
        synchronised to CLK, which restarts the four-conversion blanking.
      - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse; the
-       self-checking phase bench is not built yet and is listed in signoff/pending
+       self-checking phase bench is not built yet and is on the pending list

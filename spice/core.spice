@@ -43,13 +43,19 @@ Xtrim VDD VSS VCM X STEP GAZ T5 T4 T3 T2 T1 T0 trim
 * analysis, so most of its channel charge leaves through the op-amp output.
 * S_az's driver holds its gate until AZWAIT is near 0.5 V. The macro ties AZWAIT to
 * S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces the reverse.
+* S_az's short delay node and S_fb's 50 fF one keep S_az open before S_fb closes at slow,
+* where the margin is only about 7 ns.
 Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
-Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8
+Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8 delay=10f
 Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8 delay=50f
 
-* Amplify step and diode steering follow S_fb's closing
+* Amplify step follows S_fb's closing
 Xstep STEP GFB VDD VSS sg13g2_buf_1
 Xstepb STEPB STEP VDD VSS sg13g2_inv_1
+
+* Diode steering
+* The diode may step once X is isolated, so it waits for S_az's gate, by which time S_rst
+* is well off. Waiting for S_fb as well cost about 80 ns of settling.
 Xhi HIF HI GAZ VDD VSS sg13g2_or2_1
 
 * Estimated wire loads

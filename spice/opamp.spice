@@ -1,9 +1,9 @@
 * Two-stage Miller op-amp with a PMOS input pair and a reset Miller capacitor
 .subckt opamp VDD VSS PB INP INN OUT RSTC
 
-* Tail, 12 PB units (12 uA at 30 C)
-* The split of the units, 12 here and 15 in the second stage, sets the sampled
-* noise against the output slew rate.
+* Tail, 18 PB units (18 uA at 30 C)
+* The pair's gm sets how fast X returns to VCM after the diode steps, and the
+* settling at slow and -20 C needs the full 18. The sampled noise hardly depends on it.
 XMt1 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt2 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt3 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -16,30 +16,59 @@ XMt9 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt10 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt11 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt12 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt13 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt14 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt15 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt16 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt17 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMt18 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Input pair, six 10 um fingers a side
-* Fingers wider than about 20 um show a higher threshold in the kit model, which
-* lifts TAIL into the tail units' headroom at 1.08 V and -20 C.
-XM1a N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1b N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1c N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1d N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1e N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1f N1 INN TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2a O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2b O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2c O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2d O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2e O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2f O1 INP TAIL VDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Input pair, sixteen 10 um fingers a side, 0.5 um long
+* The short, wide pair runs deeper in weak inversion, which gives about a third more
+* gm at the same tail current than six 1 um fingers a side. Fingers wider than about
+* 20 um show a higher threshold in the kit model, which lifts TAIL into the tail
+* units' headroom at 1.08 V and -20 C.
+XM1a N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1b N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1c N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1d N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1e N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1f N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1g N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1h N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1i N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1j N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1k N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1l N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1m N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1n N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1o N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM1p N1 INN TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2a O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2b O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2c O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2d O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2e O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2f O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2g O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2h O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2i O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2j O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2k O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2l O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2m O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2n O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2o O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2p O1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * NMOS mirror loads
 * Wide, so N1 stays low. The full tail current then leaves M1 saturated with INN
 * at 0 V (longer loads let the loop latch with OUT at VSS), and at fast the mirror
 * output stays saturated with O1 at the second stage's Vgs, which keeps A0 above
-* 74 dB. Their length keeps their noise near the pair's.
-XM3 N1 N1 VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4 O1 N1 VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 74 dB. Their width follows the tail current. Their length keeps their noise
+* below the pair's.
+XM3 N1 N1 VSS VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM4 O1 N1 VSS VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * Second stage
 XM6a OC O1 VSS VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -63,7 +92,7 @@ XCvc VC VSS cap_cmim w=20u l=20u
 * overlap moved the shared bias by about 2 mV and the diode's current with it, and
 * the held output drifted by 0.8 mV while the bias recovered. The 9.4 pF cap keeps
 * this node's own noise out of the reset sample. XMbb2 is longer than XMbb because
-* the replica's drain sits higher, and it keeps the op-amp within 29 uA at tt.
+* the replica's drain sits higher, and it holds the second stage near 15 uA at tt.
 XMbc2 PBS VC S2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb2 S2 VC VSS VSS sg13_lv_nmos w=1u l=6.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd PBS PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -86,17 +115,18 @@ XMs13 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMs14 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMs15 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Miller compensation, 2.17 pF and about 4.2 kOhm
-* Cc gives beta*GBW of 1.3 MHz in amplify at slow and -20 C.
-XRz O1 M VSS rppd w=1u l=16u
-XCc M OUT cap_cmim w=38u l=38u
+* Miller compensation, 1.35 pF and about 5.8 kOhm
+* Cc is as small as the noise held in amplify allows. Rz also sets the zero of the
+* reset loop with Cx, and a shorter one raises the sampled reset noise.
+XRz O1 M VSS rppd w=1u l=22u
+XCc M OUT cap_cmim w=30u l=30u
 
-* Reset Miller capacitor, 29.4 pF while RSTC is high
-* About 14 times Cc rather than 10, because the sampled reset noise still falls
+* Reset Miller capacitor, 38.4 pF while RSTC is high
+* About 28 times Cc rather than 10, because the sampled reset noise still falls
 * with it. The park device gives MX a DC path when RSTC is low, since the off
 * switch alone leaves it floating and the operating point fails at -20 C.
 XMr M RSTC MX VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCx MX OUT cap_cmim w=140u l=140u
+XCx MX OUT cap_cmim w=160u l=160u
 XMpk MX RSTC OUT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Wire estimates
