@@ -76,15 +76,16 @@ transfer to VOUT.
 The diode bench gave a least-squares gain of 7.369 and a step of 23.0 mV at tt (7.371 and 23.0 mV
 at slow, 7.367 and 23.2 mV at fast), from which Cg and Cfix are sized. The switch bench gave
 S_rst and S_az 3.1, 7.2 and 2.3 kOhm at tt, slow and fast, and S_fb at most 0.68, 7.6 and 0.26 kOhm
-over VOUT from 0.28 to 0.90 V (the plan allows 10 kOhm).
+over VOUT from 0.28 to 0.90 V (the architecture allows 10 kOhm).
 
 The whole `signoff run` took 2 min 58 s on 8 cores. Its longest bench is the chain, about 2.5
-minutes a corner on one thread. CI_TIME_LINE
+minutes a corner on one thread. The whole CI, `.ci/run` on a clean clone with an empty HOME,
+took 3 min 16 s of wall time (195 s in `make check`).
 
 What is not built or not met is on the pending list (signoff/pending), which CI prints: the drawn
 core and its extraction, the real-number model, the self-checking phase bench, the OpenROAD flow
 of the phase logic, the datasheet, the four planted faults, the corner crossings, the missed
-pedestal stretch row and a few departures from the plan.
+pedestal stretch row and a few departures from the architecture's targets.
 
 ## Using it
 
