@@ -17,36 +17,9 @@ XCin d x cap_cmim w=51.6u l=51.6u
 Vcm cm0 0 {vcm}
 Rcm cm0 x 10k
 
-* 29 op-amp units on PB
-XL1 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL2 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL3 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL4 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL5 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL6 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL7 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL8 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL9 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL10 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL11 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL12 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL13 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL14 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL15 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL16 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL17 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL18 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL19 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL20 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL21 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL22 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL23 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL24 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL25 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL26 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL27 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL28 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XL29 0 pb vdd vdd sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The op-amp on PB, as a follower of VCM with its output load
+Xop vdd 0 pb x out out 0 opamp
+Xload out 0 cap_cmim w=31.6u l=31.6u
 
 .control
 set num_threads=1

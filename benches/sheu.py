@@ -17,15 +17,15 @@ SWITCH = "w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
 # X side at the end of reset: Cf' straight to VCM, Cin to the diode, whose
 # small-signal resistance at 8 units is about 3 kOhm.
-FEEDBACK = 0.535e-12
+FEEDBACK = 0.543e-12
 INPUT = 4e-12
 DIODE = 3e3
 
-# VOUT side: the op-amp's output as 1/gm2 of its second stage (3.4 kOhm from an
-# operating point of spice/opamp.spice at 30 C) and its 1.5 pF load. The reset
+# VOUT side: the op-amp's output as 1/gm2 of its second stage (3.8 kOhm from an
+# operating point of spice/opamp.spice as a follower at tt) and its 1.5 pF load. The reset
 # loop, narrowed by its extra Miller capacitor, is slow next to the fall, so the
 # output is a plain RC here.
-OUTPUT_RESISTANCE = 3.4e3
+OUTPUT_RESISTANCE = 3.8e3
 OUTPUT_LOAD = 1.5e-12
 
 # Driver fall parameter for each rate

@@ -14,35 +14,9 @@ XCa da xa cap_cmim w=51.6u l=51.6u
 Rcma cm0 xa 10k
 Xpa pa pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Vpa pa 0 0
-XLa1 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa2 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa3 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa4 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa5 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa6 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa7 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa8 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa9 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa10 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa11 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa12 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa13 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa14 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa15 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa16 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa17 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa18 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa19 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa20 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa21 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa22 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa23 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa24 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa25 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa26 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa27 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa28 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLa29 0 pba vdda vdda sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* op-amp on PB, a follower of VCM with its output load
+Xopa vdda 0 pba xa outa outa 0 opamp
+Xloada outa 0 cap_cmim w=31.6u l=31.6u
 
 * supply ramp in 100 us
 Vsupb vsb 0 pwl(0 0 100u {vdd})
@@ -56,35 +30,9 @@ XCb db xb cap_cmim w=51.6u l=51.6u
 Rcmb cm0 xb 10k
 Xpb pb pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Vpb pb 0 0
-XLb1 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb2 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb3 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb4 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb5 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb6 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb7 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb8 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb9 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb10 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb11 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb12 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb13 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb14 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb15 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb16 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb17 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb18 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb19 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb20 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb21 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb22 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb23 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb24 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb25 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb26 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb27 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb28 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLb29 0 pbb vddb vddb sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* op-amp on PB, a follower of VCM with its output load
+Xopb vddb 0 pbb xb outb outb 0 opamp
+Xloadb outb 0 cap_cmim w=31.6u l=31.6u
 
 * enable low for 1 us at a steady supply
 Vsupc vsc 0 {vdd}
@@ -98,35 +46,9 @@ XCc dc xc cap_cmim w=51.6u l=51.6u
 Rcmc cm0 xc 10k
 Xpc pc pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Vpc pc 0 0
-XLc1 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc2 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc3 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc4 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc5 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc6 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc7 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc8 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc9 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc10 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc11 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc12 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc13 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc14 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc15 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc16 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc17 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc18 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc19 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc20 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc21 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc22 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc23 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc24 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc25 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc26 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc27 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc28 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLc29 0 pbc vddc vddc sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* op-amp on PB, a follower of VCM with its output load
+Xopc vddc 0 pbc xc outc outc 0 opamp
+Xloadc outc 0 cap_cmim w=31.6u l=31.6u
 
 .control
 set num_threads=1

@@ -129,25 +129,22 @@ def test_missing_spectrum_fails(tmp_path):
         noise.sampled_terms(tmp_path)
 
 
-def test_garbled_spectra_fail(tmp_path):
+def test_garbled_case_file_fails():
     with pytest.raises(noise.SpectrumError, match="not a number"):
         noise.read_spectrum(CASES / "noise_garbled.txt")
-    three = tmp_path / "three.txt"
-    three.write_text("1e3 1e-8 1e-8\n1e4 1e-8 1e-8\n")
-    with pytest.raises(noise.SpectrumError, match="expected"):
-        noise.read_spectrum(three)
-    backwards = tmp_path / "backwards.txt"
-    backwards.write_text("1e4 1e-8\n1e3 1e-8\n")
-    with pytest.raises(noise.SpectrumError, match="increasing"):
-        noise.read_spectrum(backwards)
-    negative = tmp_path / "negative.txt"
-    negative.write_text("1e3 1e-8\n1e4 -1e-8\n")
-    with pytest.raises(noise.SpectrumError, match="negative"):
-        noise.read_spectrum(negative)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("\n")
-    with pytest.raises(noise.SpectrumError, match="fewer"):
-        noise.read_spectrum(empty)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1e3 1e-8 1e-8\n1e4 1e-8 1e-8\n", "expected"),
+    ("1e4 1e-8\n1e3 1e-8\n", "increasing"),
+    ("1e3 1e-8\n1e4 -1e-8\n", "negative"),
+    ("\n", "fewer"),
+])
+def test_garbled_spectra_fail(tmp_path, text, message):
+    spectrum = tmp_path / "spectrum.txt"
+    spectrum.write_text(text)
+    with pytest.raises(noise.SpectrumError, match=message):
+        noise.read_spectrum(spectrum)
 
 
 def test_gains(tmp_path):

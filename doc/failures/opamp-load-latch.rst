@@ -2,8 +2,8 @@ Op-amp latched with long mirror loads
 =====================================
 
 With NMOS 2u/8u mirror loads, chosen for their low gm, the loop bench at fast found an operating
-point with OUT and X near 0 V, TAIL only 7 mV above N1 and O1 at 0.62 V (private ngspice run in the
-B run folder, loop deck at fast). The phase margin of the reset configuration then could not be
+point with OUT and X near 0 V, TAIL only 7 mV above N1 and O1 at 0.62 V (private ngspice run of the
+loop deck at fast, schematic). The phase margin of the reset configuration then could not be
 measured.
 
 Cause: with INN near 0 V the whole tail current goes to M1, and a 2u/8u load needs about 0.69 V

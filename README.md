@@ -60,11 +60,11 @@ the specification reads them. Nothing is extracted yet, and there is no model ye
 | settling to 0.25 mV | 1.5 us at slow | | 1.40 us | | settle bench |
 | phase margin, reset / amplify | 55 deg | 98.7 / 96.4 deg | 97.2 / 95.2 deg | 97.1 / 98.4 deg | loop bench |
 | open-loop gain | | 84.8 dB | 85.9 dB | 77.6 dB | loop bench |
-| bias start-up, worse of 1 us ramp, 100 us ramp and a 1 us EN pulse | 20 us | 3.11 us | 3.99 us | 4.52 us | startup bench |
+| bias start-up, worse of 1 us ramp, 100 us ramp and a 1 us EN pulse | 20 us | 2.31 us | 3.25 us | 3.44 us | startup bench |
 | mirror saturation margin, diode at 8 units | 0 mV at slow | | 159 mV | | headroom bench |
 | 8 I(1x)/I(8x) at -20 C and at 110 C | | | 1.0033 / 1.0028 | | headroom bench |
 | sampled output noise, estimated from .noise | 0.5 mV at tt | 0.484 mV | | | noise bench |
-| computed against simulated pedestal, slow / middle / fast fall | ±20 % | 7.69 / 0.76 / 0.22 % | 3.39 / 0.31 / 0.11 % | 7.58 / 0.90 / 0.15 % | sheu bench |
+| computed against simulated pedestal, slow / middle / fast fall | ±20 % | 7.57 / 0.63 / 0.21 % | 3.33 / 0.28 / 0.11 % | 7.48 / 0.76 / 0.15 % | sheu bench |
 | unknown outputs in the Icarus reset test | 0 | 0 | | | phase_bench |
 
 The noise estimate is the power sum of four sampled terms at tt: the op-amp's noise left on X at
@@ -78,7 +78,7 @@ at slow, 7.367 and 23.2 mV at fast), from which Cg and Cfix are sized. The switc
 S_rst and S_az 3.1, 7.2 and 2.3 kOhm at tt, slow and fast, and S_fb at most 0.68, 7.6 and 0.26 kOhm
 over VOUT from 0.28 to 0.90 V (the architecture allows 10 kOhm).
 
-The whole `signoff run` took 2 min 58 s on 8 cores. Its longest bench is the chain, about 2.5
+The whole `signoff run` took 3 min 7 s on 8 cores. Its longest bench is the chain, about 2.5
 minutes a corner on one thread. The whole CI, `.ci/run` on a clean clone with an empty HOME,
 took 3 min 16 s of wall time (195 s in `make check`).
 
