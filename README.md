@@ -80,7 +80,7 @@ over VOUT from 0.28 to 0.90 V (the architecture allows 10 kOhm).
 
 The whole `signoff run` took 3 min 7 s on 8 cores. Its longest bench is the chain, about 2.5
 minutes a corner on one thread. The whole CI, `.ci/run` on a clean clone with an empty HOME,
-took 3 min 16 s of wall time (195 s in `make check`).
+spent 183 to 195 s in `make check` over the last three clean-clone runs, about 3.3 minutes in all.
 
 What is not built or not met is on the pending list (signoff/pending), which CI prints: the drawn
 core and its extraction, the real-number model, the self-checking phase bench, the OpenROAD flow
