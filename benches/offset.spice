@@ -26,14 +26,14 @@ Btk tk 0 V=temper+273.15
 .control
 set num_threads=1
 save v(vout) v(vcm) v(tk)
-tran 5n 6.1u
+tran 5n 22.1u
 
-* Read at the end of the first hold period
+* Read at the end of the third hold period
 let vo = -1
 let vc = -1
-meas tran vo find v(vout) at=5.98u
-meas tran vc find v(vcm) at=5.98u
-meas tran tk find v(tk) at=5.98u
+meas tran vo find v(vout) at=21.98u
+meas tran vc find v(vcm) at=21.98u
+meas tran tk find v(tk) at=21.98u
 if vo > 0
   let offset = (vo - vc - 8 * 8.617333e-5 * tk * ln(8)) * 1000
   echo "offset_mv = $&offset"

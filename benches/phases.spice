@@ -1,7 +1,9 @@
 * Bench phase drive: conversions of reset, amplify, hold and tail, 2 us each,
-* through 1 kOhm and kit buffers, starting in reset at t = 0
-Vrsts rsts 0 PWL(0 {vdd} 2u {vdd} 2.005u 0 7.995u 0 8u {vdd}) r=0
-Vfbs fbs 0 PWL(0 0 2u 0 2.005u {vdd} 7.995u {vdd} 8u 0) r=0
+* repeating every 8 us through 1 kOhm and kit buffers, starting in reset at t = 0.
+* Benches read the third conversion (amplify edge at 18 us, HOLD period 20 to 22 us),
+* so the slow nodes of the bias and the op-amp are in steady state.
+Vrsts rsts 0 PULSE(0 {vdd} -0.005u 5n 5n 1.995u 8u)
+Vfbs fbs 0 PULSE(0 {vdd} 1.995u 5n 5n 5.995u 8u)
 Rrsts rsts rstin 1k
 Rfbs fbs fbin 1k
 Xbrst rstl rstin vdd 0 sg13g2_buf_1

@@ -25,15 +25,15 @@ Xload vout 0 cap_cmim w=31.6u l=31.6u
 .control
 set num_threads=1
 save v(vout)
-tran 2n 6.1u 0 5n
+tran 2n 22.1u 0 5n
 let final = -1
-meas tran final find v(vout) at=5.98u
+meas tran final find v(vout) at=21.98u
 if final > 0
   let verr = abs(v(vout) - final)
   let tlast = -1
-  meas tran tlast when verr=0.25m cross=last
-  if tlast > 2u
-    let settle = (tlast - 2u) * 1e6
+  meas tran tlast when verr=0.25m cross=last from=18u
+  if tlast > 18u
+    let settle = (tlast - 18u) * 1e6
     echo "settle_us = $&settle"
   end
 end

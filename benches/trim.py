@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import trim  # noqa: E402
 
-READ_TIME_US = 5.98
+READ_TIME_US = 21.98
 TEMPERATURES = {"m20": -20.0, "30": 30.0, "110": 110.0}
 
 CIRCUIT = """\
