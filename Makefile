@@ -5,7 +5,7 @@ RTL := rtl/phasegen.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl test test-rtl test-python signoff check chain clean
+.PHONY: all rtl test test-rtl test-python signoff check chain crossings clean
 
 all: rtl
 
@@ -41,3 +41,35 @@ chain: rtl
 
 clean:
 	rm -rf build
+
+# Crossings outside CI: each block's short benches at the corners that the ranges allow.
+# Two extra corners with the passives against the transistors go in a scratch copy of
+# the limits, never in the locked file. Logs land in build/crossings, one folder a run.
+CROSSINGS := build/crossings
+CROSS_BENCHES ?= startup headroom diode loop switch settle pedestal sheu chain
+CROSS_AT := ff_cold:fast:temp=-20:vdd=1.32 ss_hot:slow:temp=110:vdd=1.08 ff_hot_low:fast:temp=110:vdd=1.08
+
+$(CROSSINGS)/oshtrim.toml: signoff/oshtrim.toml signoff/oshtrim.limits.toml
+	mkdir -p $(CROSSINGS)
+	cp signoff/oshtrim.limits.toml $(CROSSINGS)/oshtrim.limits.toml
+	printf '%s\n' '' '[[corner]]' 'name = "tt_wcs"' 'process = "tt"' 'vdd = 1.2' 'temp = 30' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vcm = 0.3 }' '' \
+	  '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 110' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "bcs"' 'params = { vcm = 0.3 }' \
+	  >> $(CROSSINGS)/oshtrim.limits.toml
+	sed 's|^include = .*|include = "$(CROSSINGS)/oshtrim.limits.toml"|' signoff/oshtrim.toml > $@
+
+crossings: rtl $(CROSSINGS)/oshtrim.toml
+	for bench in $(CROSS_BENCHES); do \
+	  for cross in $(CROSS_AT); do \
+	    set -- $$(echo $$cross | tr ':' ' '); \
+	    signoff sim signoff/oshtrim.toml $$bench --corner $$2 --at $$3 --at $$4 -j 2 \
+	      --out $(CROSSINGS)/$$bench-$$1 > $(CROSSINGS)/$$bench-$$1.log 2>&1; \
+	    tail -n 40 $(CROSSINGS)/$$bench-$$1.log; \
+	  done; \
+	  for corner in tt_wcs ff_wcs; do \
+	    signoff sim $(CROSSINGS)/oshtrim.toml $$bench --corner $$corner -j 2 \
+	      --out $(CROSSINGS)/$$bench-$$corner > $(CROSSINGS)/$$bench-$$corner.log 2>&1; \
+	    tail -n 40 $(CROSSINGS)/$$bench-$$corner.log; \
+	  done; \
+	done
