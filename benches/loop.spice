@@ -3,7 +3,7 @@ Oshtrim op-amp loop gain in the reset and amplify configurations
 * One configuration: bias, front end, the core's capacitors and switches, op-amp
 * The front end stays in for amplify too. Its diode at one unit is about 27 kOhm in
 * series with Cin, which raises beta above about 1.5 MHz and moves the crossing.
-.subckt config VDD VSS OUT RSTC HI GRST GAZ GFB GFBB X G VCM held=0
+.subckt config VDD VSS OUT RSTC HI GRST GAZ GFB GFBB X G VCM held=0 lift=0
 Ven en0 VSS dc {vdd}
 Ren en0 en 1k
 Xb VDD VSS en pb nb bias
@@ -46,9 +46,10 @@ Rrstc RSTC rstc1 1k
 Vinj G X dc 0 ac 1
 
 * X floats in amplify, so a DC path that is open at the loop's frequencies
-* holds it at VCM + Vos, with OUT at its held level 8(kT/q)ln8 above X.
+* holds it at VCM + Vos, with OUT at its held level 8(kT/q)ln8 above X, or
+* lift above X.
 Lx X xdc 1e9
-Bx xdc VSS V = v(OUT) - {held}*8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
+Bx xdc VSS V = v(OUT) - {held}*8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8) - {lift}
 
 * Output load and wire estimates
 XCl OUT VSS cap_cmim w=31.6u l=31.6u
@@ -74,19 +75,26 @@ Vha ha 0 {vdd}
 Vla la 0 0
 Xamplify vdda 0 outa la la la la ha la xa ga vcma config held=1
 
-* Start points for the operating point
-* Without the first, the fast corner can settle with X below ground and S_rst
-* conducting. The bias nodes help the solver past the bias blocks' zero-current
-* state at slow. With the 0.5 um input pair the typical corner's operating point
-* fails unless the op-amp's first-stage nodes start near their levels too.
-.nodeset v(xa)=0.3 v(outa)=0.75
-.nodeset v(xreset.pb)=0.65 v(xamplify.pb)=0.65 v(xr)=0.3 v(outr)=0.3
-.nodeset v(xamplify.xamp.tail)=0.75 v(xamplify.xamp.n1)=0.3 v(xamplify.xamp.o1)=0.28
-.nodeset v(xreset.xamp.tail)=0.75 v(xreset.xamp.n1)=0.3 v(xreset.xamp.o1)=0.28
+* Amplify with the output at the top of its window, 0.90 V
+Vst supt 0 {vdd}
+Rst supt vddt 10
+Vht ht 0 {vdd}
+Vlt lt 0 0
+Xtop vddt 0 otop lt lt lt lt ht lt xtop_x itop ctop config lift={0.9 - vcm}
 
 .control
 set num_threads=1
-save v(outr) v(xr) v(gr) v(outa) v(xa) v(ga) v(vcma)
+save v(outr) v(xr) v(gr) v(outa) v(xa) v(ga) v(vcma) v(otop) v(itop) v(ctop)
+
+* Top of the output window: level and the output source unit's margin
+op
+let level = v(otop)
+let vsd = @n.xtop.xamp.xms1.nsg13_lv_pmos[vds]
+let vdss = @n.xtop.xamp.xms1.nsg13_lv_pmos[vdss]
+let margin = (vsd - vdss) * 1000
+echo "out_top_v = $&level"
+echo "sat_top_mv = $&margin"
+
 ac dec 50 10 1g
 
 * Loop gains and the open-loop gain in amplify
@@ -97,6 +105,7 @@ let maga = db(loopa)
 let phr = 180/pi*cph(loopr)
 let pha = 180/pi*cph(loopa)
 let gaina = db(v(outa)/(v(ga)-v(vcma)))
+let gaint = db(v(otop)/(v(itop)-v(ctop)))
 
 * Crossings and phase margins, nothing printed for a loop that never crosses
 let fcr = -1
@@ -112,7 +121,9 @@ if fca > 0
   meas ac pca find pha at=$&fca
 end
 let a0 = -999
+let a0t = -999
 meas ac a0 find gaina at=100
+meas ac a0t find gaint at=100
 
 if pcr > -999
   let pm = 180 + pcr
@@ -128,6 +139,9 @@ if pca > -999
 end
 if a0 > -999
   echo "a0_db = $&a0"
+end
+if a0t > -999
+  echo "a0_top_db = $&a0t"
 end
 .endc
 .end
