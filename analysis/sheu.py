@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import quad, solve_ivp, trapezoid
+from scipy.optimize import least_squares
 from scipy.special import erf
 
 
@@ -265,3 +266,189 @@ def percent_error(computed, simulated):
             and math.isfinite(simulated)) or simulated == 0:
         raise ValueError(f"cannot compare {computed!r} with {simulated!r}")
     return 100.0 * (computed - simulated) / simulated
+
+
+# The whole fall, through threshold
+
+def _softplus(x):
+    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
+
+
+def _sigmoid(x):
+    return 0.5 * (1.0 + math.tanh(0.5 * x))
+
+
+def full_fall(switch, high, low, level, threshold, slope, thermal, fall_rate, load, source, resistance,
+              branches=(), loop=0.0):
+    """Held error on the holding node once the gate has fallen from `high` to `low`.
+
+    Above threshold this is the general case of equations 7 and 8. Near and below
+    V_TE the switch does not stop at once: it conducts in weak inversion with the
+    slope factor `slope`, while the overlap keeps coupling the gate onto both
+    nodes. The conductance and the gate coupling follow the EKV interpolation,
+    which gives beta (V_GS - V_TE) and C_G / 2 a side well above threshold, so a
+    steep slope (`thermal` near zero) returns `pedestal`.
+
+    The source node reaches AC ground through `resistance`, or, with `loop` (rad/s)
+    above zero, reaches the output of an inverting integrator of that unity-gain
+    frequency whose input is the holding node: the op-amp in unity feedback through
+    the switch. Each of `branches` is a series RC on the holding node, and the
+    result is the level the holding node settles to once they carry no current.
+    """
+    for name, value in (("high", high), ("low", low), ("level", level), ("threshold", threshold)):
+        if not (_number(value) and math.isfinite(value)):
+            raise ValueError(f"{name} must be a finite number, not {value!r}")
+    _positive(slope=slope, thermal=thermal, fall_rate=fall_rate, load=load, source=source,
+              resistance=resistance)
+    _not_negative(loop=loop)
+    if not high > low:
+        raise ValueError(f"gate high {high!r} is not above low {low!r}")
+    branches = list(branches)
+    if not all(isinstance(branch, Branch) and branch.resistance > 0 for branch in branches):
+        raise ValueError("branches must be Branch values with a resistance")
+
+    start = high - level - threshold
+    scale = slope * thermal
+    channel = max(switch.gate_capacitance / 2 - switch.overlap, 0.0)
+    end = (high - low) / fall_rate
+
+    def slope_of(time, state):
+        v_load, v_source, v_drive = state[:3]
+        x = (start - fall_rate * time) / scale
+        g = 2 * slope * switch.beta * thermal * _softplus(x / 2) * _sigmoid(x / 2)
+        coupling = (switch.overlap + channel * _sigmoid(x / 2)) * fall_rate
+        current = g * (v_load - v_source)
+        into = [(v_load - v) / b.resistance for v, b in zip(state[3:], branches)]
+        return [(-current - coupling - sum(into)) / load,
+                (current - coupling - (v_source - v_drive) / resistance) / source,
+                -loop * v_load] + [i / b.capacitance for i, b in zip(into, branches)]
+
+    solution = solve_ivp(slope_of, (0.0, end), [0.0] * (3 + len(branches)), method="Radau",
+                         rtol=1e-9, atol=1e-14, max_step=end / 100)
+    if not solution.success:
+        raise RuntimeError(f"integration failed: {solution.message}")
+    final = solution.y[:, -1]
+    charge = load * final[0] + sum(b.capacitance * v for v, b in zip(final[3:], branches))
+    return float(charge / (load + sum(b.capacitance for b in branches)))
+
+
+def slope_factor(vgs, conductance, threshold, thermal):
+    """Weak-inversion slope factor n of a conductance sweep, fitted 0.25 to 0.1 V below V_TE."""
+    vgs = np.asarray(vgs, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if vgs.shape != conductance.shape or vgs.ndim != 1 or not np.all(np.isfinite(vgs)):
+        raise ValueError("slope_factor needs two equal, finite, one-dimensional arrays")
+    _positive(thermal=thermal)
+    band = (vgs > threshold - 0.25) & (vgs < threshold - 0.1)
+    if band.sum() < 5 or not np.all(conductance[band] > 0):
+        raise ValueError("too few positive points below threshold to fit")
+    rise = np.polyfit(vgs[band], np.log(conductance[band]), 1)[0]
+    if not rise > 0:
+        raise ValueError("conductance does not rise with the gate below threshold")
+    factor = 1.0 / (rise * thermal)
+    if not 1.0 <= factor <= 3.0:
+        raise ValueError(f"slope factor {factor!r} outside 1 to 3")
+    return float(factor)
+
+
+# Environment from an AC run
+
+def two_port(at_load, at_source):
+    """Admittance of what surrounds the switch, one 2 x 2 matrix a frequency.
+
+    Each argument is (v_load, v_source, i_switch), complex arrays over frequency,
+    for 1 A injected into the holding node (at_load) or the source node
+    (at_source), with i_switch the current through the switch from the holding
+    node to the source node. Rows and columns are (holding node, source node).
+    """
+    parts = [np.asarray(a, dtype=complex) for a in (*at_load, *at_source)]
+    if len(parts) != 6 or any(p.ndim != 1 or p.shape != parts[0].shape for p in parts):
+        raise ValueError("two_port needs six equal one-dimensional arrays")
+    if not all(np.all(np.isfinite(p)) for p in parts):
+        raise ValueError("two_port needs finite values")
+    v_load_a, v_source_a, switch_a, v_load_b, v_source_b, switch_b = parts
+    voltages = np.stack([np.stack([v_load_a, v_load_b], -1), np.stack([v_source_a, v_source_b], -1)], -2)
+    currents = np.stack([np.stack([1 - switch_a, -switch_b], -1), np.stack([switch_a, 1 + switch_b], -1)], -2)
+    if np.any(np.abs(np.linalg.det(voltages)) < 1e-300):
+        raise ValueError("the two injections do not tell the nodes apart")
+    return currents @ np.linalg.inv(voltages)
+
+
+def _at(frequency, values, where):
+    if not frequency[0] <= where <= frequency[-1]:
+        raise ValueError(f"{where!r} Hz is outside the sweep")
+    if np.any(values == 0):
+        raise ValueError("an admittance of zero cannot be read on a log scale")
+    log = np.log(frequency)
+    size = np.interp(np.log(where), log, np.log(np.abs(values)))
+    angle = np.interp(np.log(where), log, np.unwrap(np.angle(values)))
+    return complex(np.exp(size + 1j * angle))
+
+
+def _sweep(frequency, *arrays):
+    frequency = np.asarray(frequency, dtype=float)
+    arrays = [np.asarray(a, dtype=complex) for a in arrays]
+    if frequency.ndim != 1 or len(frequency) < 8 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the frequencies must rise strictly from above zero, eight or more")
+    for a in arrays:
+        if a.shape != frequency.shape or not np.all(np.isfinite(a)):
+            raise ValueError("admittances must be finite and match the frequencies")
+    return frequency, arrays
+
+
+def fit_load(frequency, admittance, count=2, tolerance=0.2):
+    """Direct capacitance and `count` series-RC branches that fit the holding node's admittance.
+
+    The fit is a least-squares one on the relative error over the whole sweep, and
+    one that misses any point by more than `tolerance` raises, so a network that
+    the model cannot describe never passes as one that it can. Branches come back
+    largest capacitance first.
+    """
+    frequency, (admittance,) = _sweep(frequency, admittance)
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    direct = admittance[-1].imag / omega[-1]
+    if not (total > 0 and 0 < direct < total):
+        raise ValueError("the admittance is not that of capacitors behind resistors")
+
+    def model(p):
+        values = np.exp(p)
+        y = 1j * omega * values[0]
+        for c, r in zip(values[1::2], values[2::2]):
+            y = y + 1j * omega * c / (1 + 1j * omega * c * r)
+        return y
+
+    def residual(p):
+        error = (model(p) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    share = (total - direct) / sum(2.0 ** -k for k in range(count))
+    guess = [direct]
+    for k in range(count):
+        guess += [share * 2.0 ** -k, 1.0 / (2 * np.pi * np.sqrt(frequency[0] * frequency[-1]) * share * 2.0 ** -k)]
+    result = least_squares(residual, np.log(guess), max_nfev=2000)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if not result.success or worst > tolerance:
+        raise ValueError(f"the load model misses the admittance by {worst:.3g}")
+    values = np.exp(result.x)
+    branches = sorted((Branch(float(c), float(r)) for c, r in zip(values[1::2], values[2::2])),
+                      key=lambda b: -b.capacitance)
+    return float(values[0]), branches
+
+
+def fit_source(frequency, admittance, transfer, at, loop_at):
+    """Output resistance and capacitance at `at` Hz, and the loop's unity-gain frequency (rad/s).
+
+    `admittance` is the source node's own admittance and `transfer` the current
+    that the holding node's voltage drives into the source node. The amplifier is
+    read as an integrator behind its output resistance, so the unity-gain angular
+    frequency is |transfer| omega R at `loop_at`, well below the amplifier's second pole.
+    """
+    frequency, (admittance, transfer) = _sweep(frequency, admittance, transfer)
+    own = _at(frequency, admittance, at)
+    if not (own.real > 0 and own.imag > 0):
+        raise ValueError("the source node does not look like a resistor and a capacitor")
+    resistance = 1.0 / own.real
+    capacitance = own.imag / (2 * np.pi * at)
+    loop = abs(_at(frequency, transfer, loop_at)) * 2 * np.pi * loop_at * resistance
+    return float(resistance), float(capacitance), float(loop)

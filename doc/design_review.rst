@@ -117,3 +117,49 @@ Second reading of the plan
        synchronised to CLK, which restarts the four-conversion blanking.
      - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse; the
        self-checking phase bench is not built yet and is on the pending list
+
+Review of the first chain
+-------------------------
+
+The first chain, every block as transistors, was reviewed again against the specification and run
+at conditions that the rows did not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - The sixteen 10u/0.5u PMOS fingers on the op-amp's inverting input (node X) tunnel about
+       12 pA each into X at ff, 190 pA in all, so the held output fell 0.93 mV between 1.5 us
+       after the amplify edge and HOLD's fall at fast.
+     - serious
+     - Six 10u/0.4u fingers a side with their wells on TAIL, 21 tail units and 20u/4u mirror
+       loads. The move is now -0.18 mV at fast and 0.23 mV at ss, 110 C and 1.08 V. The pair
+       cannot shrink further, because its flicker and thermal noise push the sampled noise over
+       0.5 mV.
+     - ``hold_drift`` row on the ``settle`` bench at every corner, crossings run by hand
+   * - 17
+     - The loop bench lost its operating point at ss and ff, 110 C, 1.08 V, and the open-loop
+       gain falls to 48 to 55 dB with the output at 0.90 V there, because the second stage's
+       5u/5u source units leave saturation.
+     - moderate
+     - The bench's start points are gone and it now converges at every corner and crossing. It
+       also prints the gain and the source unit's saturation margin with the output held at
+       0.90 V. The gain at the top of the window is not fixed: every shape with a lower Vdsat
+       tried so far raises the sampled noise over its limit.
+     - ``a0_top`` row on the ``loop`` bench at ss and ff, 110 C, 1.08 V (open, on the pending
+       list)
+   * - 22
+     - The charge-injection bench compared the analysis with a stand-in: an ideal 1 uA NB and
+       the op-amp output as an ideal 3.8 kOhm with 1.5 pF.
+     - moderate
+     - The ngspice side is now the core's own S_rst and driver in the reset configuration, with
+       the bias, front end and op-amp. The analysis takes X's capacitance and branches, the
+       op-amp's output resistance and capacitance and its loop from an AC run of that circuit,
+       and follows the gate through threshold into weak inversion.
+     - ``sheu`` bench, three rows at every corner

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -261,21 +262,267 @@ def test_bench_rejects_a_garbled_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "30")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     with pytest.raises(module.BenchError):
         module.environment()
-
-
-def test_bench_pedestal_is_after_minus_before():
-    module = bench()
-    device = sheu.Device(sheu.Switch(beta=1e-3, gate_capacitance=1e-15, overlap=0.3e-15), 0.575)
-    time = np.linspace(0, module.STOP, 3001)
-    gate = np.clip(1.2 - 1e7 * (time - module.EDGE), 0.0, 1.2)
-    hold = np.where(time < module.EDGE + 50e-9, 0.3, 0.3 - 80e-6)
-    rate, simulated, computed, channel = module.compare(device, time, gate, hold, 1.2, 0.3)
-    assert rate == pytest.approx(1e7, rel=1e-3)
-    assert simulated == pytest.approx(-80e-6, rel=1e-6)
-    assert computed < channel < 0
-
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(module.BenchError):
-        module.compare(device, time, np.clip(gate, 0.2, 1.2), hold, 1.2, 0.3)
+        module.environment()
+    monkeypatch.setenv("SIGNOFF_TEMP", "30")
+    assert module.environment()[3:] == (1.2, 0.3, 30.0)
+
+
+def synthetic_fall(module, step=-80e-6, drift=3.0):
+    """Gate falling at 10 V/us from the edge; X steps by `step` and then drifts at `drift` V/s."""
+    time = np.linspace(0, module.STOP, 16001)
+    gate = np.clip(1.2 - 1e7 * (time - module.EDGE), 0.0, 1.2)
+    low = module.EDGE + 0.12e-6
+    hold = 0.3 + np.where(time < module.EDGE + 50e-9, 0.0, step) + drift * np.clip(time - low, 0, None)
+    return time, gate, hold
+
+
+def test_bench_held_step_takes_out_the_drift():
+    module = bench()
+    time, gate, hold = synthetic_fall(module)
+    step, drift = module.held_step(time, gate, hold, 1.2)
+    assert step == pytest.approx(-80e-6, abs=0.2e-6)
+    assert drift == pytest.approx(3.0, rel=1e-3)
+
+    # read at the end without the correction, the drift would add 4 uV to the step
+    plain = float(hold[-1] - hold[0])
+    assert abs(plain - step) > 3e-6
+
+
+def test_bench_held_step_sign_follows_the_wave():
+    module = bench()
+    time, gate, hold = synthetic_fall(module, step=+40e-6, drift=-5.0)
+    step, drift = module.held_step(time, gate, hold, 1.2)
+    assert step == pytest.approx(40e-6, abs=0.2e-6)
+    assert drift == pytest.approx(-5.0, rel=1e-3)
+
+
+def test_bench_held_step_needs_a_full_swing():
+    module = bench()
+    time, gate, hold = synthetic_fall(module)
+    with pytest.raises(module.BenchError):
+        module.held_step(time, np.clip(gate, 0.2, 1.2), hold, 1.2)
+    with pytest.raises(module.BenchError):
+        module.held_step(time, gate * 0.9, hold, 1.2)
+
+
+def test_bench_copies_the_cores_own_reset_switch():
+    module = bench()
+    text = module.core_copy(0.25)
+    assert text.startswith(".subckt core_sheu ") and text.split("\n")[0].endswith(" X")
+    assert re.search(r"^Xdrst .* fall=0.25$", text, re.M)
+    assert re.search(r"^Xsrst X GRST SRSTO VSS sg13_lv_nmos ", text, re.M)
+    assert "Vsrst SRSTO VOUT 0" in text
+    assert text.rstrip().endswith(".ends core_sheu")
+
+
+def test_bench_refuses_a_core_it_cannot_read(tmp_path):
+    module = bench()
+    core = (ROOT / "spice" / "core.spice").read_text()
+    wider = tmp_path / "wider.spice"
+    wider.write_text(core.replace("Xsrst X GRST VOUT VSS sg13_lv_nmos w=0.5u", "Xsrst X GRST VOUT VSS sg13_lv_nmos w=1u"))
+    with pytest.raises(module.BenchError):
+        module.core_copy(1, wider)
+    missing = tmp_path / "no_driver.spice"
+    missing.write_text(re.sub(r"^Xdrst .*$", "", core, flags=re.M))
+    with pytest.raises(module.BenchError):
+        module.core_copy(1, missing)
+    with pytest.raises(module.BenchError):
+        module.core_copy(1, tmp_path / "absent.spice")
+
+
+def test_bench_rejects_garbled_ac_data(tmp_path):
+    module = bench()
+    short = tmp_path / "short.txt"
+    short.write_text("1e4 1 0 0 0 0 0\n" * 20)
+    with pytest.raises(module.BenchError):
+        module.read_ac(short)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text("1e4 1 0 0 0\n" * 200)
+    with pytest.raises(module.BenchError):
+        module.read_ac(wrong)
+    with pytest.raises(module.BenchError):
+        module.read_ac(tmp_path / "absent.txt")
+
+
+# The whole fall, through threshold
+
+DEVICE = sheu.Switch(beta=1e-3, gate_capacitance=1e-15, overlap=0.3e-15)
+
+
+def test_full_fall_with_a_steep_switch_is_the_piecewise_result():
+    steep = sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.3, 1e-5, 1e7, 1e-12, 1e-12, 3e3)
+    piecewise = sheu.pedestal(DEVICE, 1.2, 0.3, 0.575, 0.0, 1e7, 1e-12, 1e-12, 3e3)
+    assert steep == pytest.approx(piecewise, rel=2e-3)
+
+
+def test_full_fall_weak_inversion_drains_a_slow_fall():
+    # a slow gate leaves the switch conducting below threshold, so less stays on the load
+    thermal = 0.026
+    slow = [sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, t, 1e6, 1e-12, 1e-12, 3e3) for t in (1e-5, thermal)]
+    fast = [sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, t, 1e10, 1e-12, 1e-12, 3e3) for t in (1e-5, thermal)]
+    assert slow[0] < slow[1] < 0
+    assert fast[1] == pytest.approx(fast[0], rel=0.05)
+
+
+def test_full_fall_loop_pulls_the_holding_node_back():
+    alone = sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, 0.026, 2e6, 1e-12, 1.5e-12, 4e3)
+    held = sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, 0.026, 2e6, 1e-12, 1.5e-12, 4e3, loop=2 * math.pi * 1e6)
+    assert alone < held < 0
+
+
+def test_full_fall_branch_with_no_time_constant_adds_to_the_load():
+    merged = sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, 0.026, 1e8, 1.5e-12, 1e-12, 3e3)
+    split = sheu.full_fall(DEVICE, 1.2, 0.0, 0.3, 0.575, 1.4, 0.026, 1e8, 0.5e-12, 1e-12, 3e3,
+                           [sheu.Branch(1e-12, 1e-3)])
+    assert split == pytest.approx(merged, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"high": 0.0}, {"slope": -1.4}, {"thermal": math.nan}, {"loop": -1.0},
+                                    {"branches": [(1e-12, 3e3)]}, {"branches": [sheu.Branch(1e-12, 0.0)]}])
+def test_full_fall_rejects_bad_arguments(change):
+    arguments = dict(high=1.2, low=0.0, level=0.3, threshold=0.575, slope=1.4, thermal=0.026, fall_rate=1e7,
+                     load=1e-12, source=1e-12, resistance=3e3)
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        sheu.full_fall(DEVICE, **arguments)
+
+
+def weak_sweep(factor, thermal=0.026):
+    vgs = np.linspace(0.0, 0.9, 181)
+    return vgs, 1e-4 * np.exp((vgs - 0.55) / (factor * thermal))
+
+
+def test_slope_factor_known_answer():
+    assert sheu.slope_factor(*weak_sweep(1.4), 0.55, 0.026) == pytest.approx(1.4, rel=1e-6)
+    assert sheu.slope_factor(*weak_sweep(2.8), 0.55, 0.026) == pytest.approx(2.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "falling", "zero"])
+def test_slope_factor_rejects_garbled_sweeps(damage):
+    vgs, conductance = weak_sweep(1.4)
+    if damage == "nan":
+        vgs[50] = math.nan
+    elif damage == "short":
+        vgs, conductance = vgs[::40], conductance[::40]
+    elif damage == "falling":
+        conductance = conductance[::-1]
+    else:
+        conductance = np.zeros_like(conductance)
+    with pytest.raises(ValueError):
+        sheu.slope_factor(vgs, conductance, 0.55, 0.026)
+
+
+# Environment from an AC run
+
+FREQUENCY = np.logspace(4, 9, 101)
+OMEGA = 2 * np.pi * FREQUENCY
+
+
+def network_load(direct=0.35e-12, branches=((4e-12, 3.4e3), (0.5e-12, 3e3))):
+    y = 1j * OMEGA * direct
+    for c, r in branches:
+        y = y + 1j * OMEGA * c / (1 + 1j * OMEGA * c * r)
+    return y
+
+
+def network_source(resistance=4.4e3, capacitance=1.4e-12, loop=2 * np.pi * 1e6):
+    own = 1 / resistance + 1j * OMEGA * capacitance
+    transfer = -(loop / (1j * OMEGA)) / resistance
+    return own, transfer
+
+
+def injections(switch=3e-4):
+    """Node voltages and switch current for unit injections into a known network."""
+    y_load = network_load()
+    y_source, y_transfer = network_source()
+    at = []
+    for current in ([1, 0], [0, 1]):
+        v = []
+        for k in range(len(FREQUENCY)):
+            total = np.array([[y_load[k] + switch, -switch], [y_transfer[k] - switch, y_source[k] + switch]])
+            v.append(np.linalg.solve(total, np.array(current, dtype=complex)))
+        v = np.array(v)
+        at.append((v[:, 0], v[:, 1], switch * (v[:, 0] - v[:, 1])))
+    return at
+
+
+def test_two_port_recovers_the_surroundings():
+    at_load, at_source = injections()
+    matrix = sheu.two_port(at_load, at_source)
+    y_source, y_transfer = network_source()
+    assert np.allclose(matrix[:, 0, 0], network_load(), rtol=1e-9)
+    assert np.allclose(matrix[:, 1, 1], y_source, rtol=1e-9)
+    assert np.allclose(matrix[:, 1, 0], y_transfer, rtol=1e-9)
+    assert np.allclose(matrix[:, 0, 1], 0, atol=1e-12)
+
+    # the injections swapped describe another network
+    swapped = sheu.two_port(at_source, at_load)
+    assert not np.allclose(swapped[:, 0, 0], network_load(), rtol=0.1)
+
+
+def test_two_port_rejects_garbled_runs():
+    at_load, at_source = injections()
+    with pytest.raises(ValueError):
+        sheu.two_port(at_load[:2], at_source)
+    with pytest.raises(ValueError):
+        sheu.two_port((at_load[0][:-1], at_load[1], at_load[2]), at_source)
+    broken = at_load[0].copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        sheu.two_port((broken, at_load[1], at_load[2]), at_source)
+
+
+def test_fit_load_known_network():
+    direct, branches = sheu.fit_load(FREQUENCY, network_load())
+    assert direct == pytest.approx(0.35e-12, rel=1e-3)
+    assert [b.capacitance for b in branches] == pytest.approx([4e-12, 0.5e-12], rel=1e-3)
+    assert [b.resistance for b in branches] == pytest.approx([3.4e3, 3e3], rel=1e-3)
+
+
+def test_fit_load_follows_a_factor_of_two():
+    direct, branches = sheu.fit_load(FREQUENCY, 2 * network_load())
+    assert direct == pytest.approx(0.7e-12, rel=1e-3)
+    assert branches[0].capacitance == pytest.approx(8e-12, rel=1e-3)
+    assert branches[0].resistance == pytest.approx(1.7e3, rel=1e-3)
+
+
+def test_fit_load_refuses_what_it_cannot_describe():
+    with pytest.raises(ValueError):
+        sheu.fit_load(FREQUENCY, np.full(len(FREQUENCY), 1e-3 + 0j))
+    # an inductive tail is not capacitors behind resistors
+    with pytest.raises(ValueError):
+        sheu.fit_load(FREQUENCY, network_load() + 1 / (1j * OMEGA * 1e-6))
+    broken = network_load()
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        sheu.fit_load(FREQUENCY, broken)
+    with pytest.raises(ValueError):
+        sheu.fit_load(FREQUENCY[::-1], network_load())
+
+
+def test_fit_source_known_network():
+    resistance, capacitance, loop = sheu.fit_source(FREQUENCY, *network_source(), 10e6, 0.3e6)
+    assert resistance == pytest.approx(4.4e3, rel=1e-3)
+    assert capacitance == pytest.approx(1.4e-12, rel=1e-3)
+    assert loop == pytest.approx(2 * np.pi * 1e6, rel=1e-3)
+
+    resistance, capacitance, loop = sheu.fit_source(FREQUENCY, *network_source(2.2e3, 2.8e-12, 4 * np.pi * 1e6),
+                                                    10e6, 0.3e6)
+    assert (resistance, capacitance, loop) == pytest.approx((2.2e3, 2.8e-12, 4 * np.pi * 1e6), rel=1e-3)
+
+
+def test_fit_source_rejects_bad_data():
+    own, transfer = network_source()
+    with pytest.raises(ValueError):
+        sheu.fit_source(FREQUENCY, own, transfer, 10e9, 0.3e6)
+    with pytest.raises(ValueError):
+        sheu.fit_source(FREQUENCY, -own, transfer, 10e6, 0.3e6)
+    with pytest.raises(ValueError):
+        sheu.fit_source(FREQUENCY[:-1], own, transfer, 10e6, 0.3e6)
