@@ -1,5 +1,6 @@
-Oshtrim pedestal: zero input, S_rst and S_az opening in both orders
+Oshtrim pedestal: zero input, S_rst and S_az opening in both orders, third conversion
 .include spice/core.spice
+.include benches/phases.spice
 
 * Supply, VCM and EN through their source resistances
 Vsup sup 0 {vdd}
@@ -10,31 +11,27 @@ Rref2 ref vcm2 10k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
 
-* Phases: HI stays high, so the diode never steps
-Vrsts rsts 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
-Vazs azs 0 PWL(0 {vdd} 1.7u {vdd} 1.705u 0)
-Vfbs fbs 0 PWL(0 0 2u 0 2.005u {vdd})
+* The front ends stay at eight units, so the diode never steps. The cores still see
+* HI fall at the amplify edge, which takes out the reset Miller capacitor.
 Vhis his 0 {vdd}
-Rrsts rsts rstin 1k
-Razs azs azin 1k
-Rfbs fbs fbin 1k
 Rhis his hiin 1k
-Xbrst rstl rstin vdd 0 sg13g2_buf_1
-Xbaz azl rstin vdd 0 sg13g2_buf_1
-Xbazf azf azin vdd 0 sg13g2_buf_1
-Xbhi hil hiin vdd 0 sg13g2_buf_1
-Xbfb fbl fbin vdd 0 sg13g2_buf_1
+Xbhih hih hiin vdd 0 sg13g2_buf_1
+
+* S_az forced open 300 ns before the amplify edge
+Vazf azfs 0 PULSE(0 {vdd} 0.995u 5n 5n 0.695u 8u)
+Razf azfs azfin 1k
+Xbazf azf azfin vdd 0 sg13g2_buf_1
 
 * Design order: S_az waits for S_rst's gate
 Xbias1 vdd 0 en pb1 nb1 bias
-Xfe1 vdd 0 pb1 hif1 d1 frontend
+Xfe1 vdd 0 pb1 hih d1 frontend
 Xcore1 vdd 0 vcm1 d1 vout1 pb1 nb1 rstl azl hil fbl hif1 grst1 grst1 0 0 0 0 0 0 core
 XCdec1 vcm1 0 cap_cmim w=141u l=141u
 Xload1 vout1 0 cap_cmim w=31.6u l=31.6u
 
-* Reverse order: S_az's driver waits for nothing and opens 300 ns early
+* Reverse order: S_az's driver waits for nothing
 Xbias2 vdd 0 en pb2 nb2 bias
-Xfe2 vdd 0 pb2 hif2 d2 frontend
+Xfe2 vdd 0 pb2 hih d2 frontend
 Xcore2 vdd 0 vcm2 d2 vout2 pb2 nb2 rstl azf hil fbl hif2 grst2 0 0 0 0 0 0 0 core
 XCdec2 vcm2 0 cap_cmim w=141u l=141u
 Xload2 vout2 0 cap_cmim w=31.6u l=31.6u
@@ -51,13 +48,15 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let ratio = mag(i(vcfix)) / mag(i(vcf))
 save v(vout1) v(vout2) v(vcm1) v(vcm2)
-tran 5n 5.5u
+tran 5n 22.1u
+
+* Read at the end of the third hold period
 let v1 = -1
 let v2 = -1
-meas tran v1 find v(vout1) at=5.48u
-meas tran c1 find v(vcm1) at=5.48u
-meas tran v2 find v(vout2) at=5.48u
-meas tran c2 find v(vcm2) at=5.48u
+meas tran v1 find v(vout1) at=21.98u
+meas tran c1 find v(vcm1) at=21.98u
+meas tran v2 find v(vout2) at=21.98u
+meas tran c2 find v(vcm2) at=21.98u
 let ratio = ac1.ratio
 if v1 > 0
   let ped = (v1 - c1 - c1 * ratio) * 1000

@@ -3,20 +3,24 @@
 
 `timescale 1ns / 1ps
 
-module phasegen_cosim (
-    input  logic [2:0] pins_in,   // {clk, rst_n, en}
+module phasegen_cosim #(
+    parameter int BLANK = 4
+) (
+    input  logic [4:0] pins_in,   // {clk, rst_n, en, rst_n_late, en_late}
     output logic [4:0] pins_out   // {rst, az, hi, fb, hold}
 );
 
-  phasegen phases (
-      .clk  (pins_in[2]),
-      .rst_n(pins_in[1]),
-      .en   (pins_in[0]),
-      .rst  (pins_out[4]),
-      .az   (pins_out[3]),
-      .hi   (pins_out[2]),
-      .fb   (pins_out[1]),
-      .hold (pins_out[0])
+  phasegen #(.BLANK(BLANK)) phases (
+      .clk       (pins_in[4]),
+      .rst_n     (pins_in[3]),
+      .en        (pins_in[2]),
+      .rst_n_late(pins_in[1]),
+      .en_late   (pins_in[0]),
+      .rst       (pins_out[4]),
+      .az        (pins_out[3]),
+      .hi        (pins_out[2]),
+      .fb        (pins_out[1]),
+      .hold      (pins_out[0])
   );
 
 endmodule

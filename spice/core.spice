@@ -18,9 +18,11 @@ XCg X Y cap_cmim w=5.29u l=5.29u
 
 * Fixed step
 * Cfix (41.6 fF) steps its bottom plate from VCM to VSS at the amplify edge, +23.0 mV at VOUT,
-* the intercept of the same fit.
+* the intercept of the same fit. The plate returns through Y rather than from VCM: it
+* follows the op-amp output while S_fb is still closed and reaches VCM with Y, so its
+* 12 fC is not drawn from the VCM pin at the reset edge.
 XCfix X BFIX cap_cmim w=5.21u l=5.21u
-Xfixh BFIX STEPB VCM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xfixh BFIX STEPB Y VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xfixl BFIX STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Switches
@@ -32,26 +34,33 @@ Xsaz Y GAZ VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 Xsfbn Y GFB VOUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xsfbp Y GFBB VOUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* Op-amp, reset Miller capacitor switched by the AZ gate
-Xamp VDD VSS PB VCM X VOUT GAZ opamp
+* Op-amp, reset Miller capacitor in from the reset edge until S_rst and S_az have opened
+Xamp VDD VSS PB VCM X VOUT STEPB opamp
 
-* Trim on X, T held at VCM while S_az is closed
-Xtrim VDD VSS VCM X STEP GAZ T5 T4 T3 T2 T1 T0 trim
+* Trim on X, T held at VCM with S_rst
+Xtrim VDD VSS VCM X STEP GRST T5 T4 T3 T2 T1 T0 trim
 
 * Drivers
 * S_rst's gate falls at about 10 V/us, the slow regime of the charge-injection
 * analysis, so most of its channel charge leaves through the op-amp output.
-* S_az's driver holds its gate until AZWAIT is near 0.5 V. The macro ties AZWAIT to
-* S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces the reverse.
-* S_az's short delay node and S_fb's 50 fF one keep S_az open before S_fb closes at slow,
-* where the margin is only about 7 ns.
+* Once closed, S_az stays closed until AZWAIT is near an NMOS threshold. The macro ties
+* AZWAIT to S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces
+* the reverse. S_fb closes only once S_rst's and S_az's gates are both below half
+* supply, so it never shorts Cf while S_rst still holds X.
 Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
 Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8 delay=10f
-Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8 delay=50f
+Xfbb FBB FB VDD VSS sg13g2_inv_1
+Xfbgo FBGO FBB GAZ GRST VDD VSS sg13g2_nor3_1
+Xdfb VDD VSS NB FBGO VSS GFB GFBB driver fall=8 delay=10f
 
-* Amplify step follows S_fb's closing
-Xstep STEP GFB VDD VSS sg13g2_buf_1
-Xstepb STEPB STEP VDD VSS sg13g2_inv_1
+* Trim and Cfix step, reset Miller capacitor
+* The plates return as soon as the reset edge arrives, before S_rst's driver closes and
+* ties T to VCM, so T comes back to VCM by itself and draws nothing. They step again
+* only once S_rst's and S_az's gates are below half supply, long after T was released
+* with S_rst. STEPB also keeps the op-amp's reset Miller capacitor in over the whole
+* reset, including the first half, where S_rst and S_fb close the loop at unity gain.
+Xstepb STEPB RST GAZ GRST VDD VSS sg13g2_or3_1
+Xstep STEP STEPB VDD VSS sg13g2_inv_1
 
 * Diode steering
 * The diode may step once X is isolated, so it waits for S_az's gate, by which time S_rst
