@@ -117,3 +117,66 @@ Second reading of the plan
        synchronised to CLK, which restarts the four-conversion blanking.
      - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse; the
        self-checking phase bench is not built yet and is on the pending list
+
+Review of the first chain
+-------------------------
+
+The first chain, with every block as transistors, was reviewed against conditions that a
+processor die gives it and that the rows did not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At the reset edge S_az pulled Y from VOUT down to VCM and returned about 0.25 pC to the VCM
+       pin. With a 30 kOhm source about 0.9 mV of it was still missing at the end of reset, and
+       the untrimmed held output moved by -8.3 mV (5.8 C). Benches that start from a DC point
+       never see it.
+     - serious
+     - The reset period starts with S_fb still closed, so S_rst and S_fb short Cf and the op-amp
+       brings X, Y and VOUT to VCM + Vos. S_fb is exchanged for S_az on the falling clock edge in
+       the middle of the period. Cfix's plate returns through Y. The reset Miller capacitor is in
+       from the reset edge, and the new unity-gain configuration was checked for phase margin.
+     - ``vcm`` bench (1, 10 and 30 kOhm, third conversion), Icarus reset test of the sequence
+   * - 18
+     - T's reset opened with S_az's gate and the trim plates followed S_fb's gate about 7 ns
+       later at slow. Driver mismatch spreads that gap by 4 to 5 ns sigma, so a 2 to 3 sigma part
+       moves the plates while T is still tied to VCM and reads k times 0.4 mV off at code k. At
+       fast S_az's gate fell while S_rst's gate was still near its threshold.
+     - moderate
+     - T is reset with S_rst's gate. The plates move only once S_rst's and S_az's gates are below
+       half supply. A closed S_az stays closed until S_rst's gate is near an NMOS threshold, about
+       0.4 V at every corner, and S_fb closes only after both.
+     - ``step`` bench, 30 fixed-seed mismatch samples at slow, codes -32 and +31 against code 0
+   * - 19
+     - RST_N or EN low during HOLD cleared the logic in one step: HOLD fell, S_rst closed, S_fb
+       opened, the diode stepped and, for EN, the bias stopped, all at once. VOUT moved by about
+       10 mV/ns from 3 ns after HOLD's fall, so an ADC sampling on that fall read tens of mV off.
+     - moderate
+     - HOLD falls at once on either pin. The switch state and the bias follow the late clear, which
+       two hold-off cells (rppd and cap_cmim, no bias current) delay by 210 to 270 ns.
+     - Icarus reset test (order and a glitch shorter than the hold-off), ``abort`` bench at every
+       corner
+   * - 20
+     - The pedestal bench started from a DC point with its own phases and read the first
+       conversion, where the trim bench had shown 0.4 mV between the first conversion and steady
+       state at slow.
+     - moderate
+     - The pedestal bench runs on the shared phase drive and reads the third conversion, in both
+       orders of S_rst and S_az. The trim step bench reads the first conversion of three runs from
+       the same start, so that the start cancels in the differences.
+     - ``pedestal`` bench at every corner
+   * - 21
+     - The chain's ADC was a fixed 1.5 pF. A shared ADC arrives with another channel's charge,
+       up to about 0.6 V from VOUT, which only the output stage's current restores.
+     - moderate
+     - No change to the design. The chain's ADC is a 1.5 pF cap_cmim behind a transmission gate
+       that closes with HOLD, precharged to 0 V and to VDD on alternate conversions.
+     - ``chain`` bench, fifth conversion with a fixed load against the sixth and seventh with the
+       shared ADC

@@ -45,12 +45,13 @@ Xtrim VDD VSS VCM X STEP GRST T5 T4 T3 T2 T1 T0 trim
 * analysis, so most of its channel charge leaves through the op-amp output.
 * Once closed, S_az stays closed until AZWAIT is near an NMOS threshold. The macro ties
 * AZWAIT to S_rst's gate GRST, so S_rst opens first; the pedestal bench also forces
-* the reverse. S_fb closes only once S_rst's and S_az's gates are both below half
-* supply, so it never shorts Cf while S_rst still holds X.
+* the reverse. S_fb stays closed into the reset period, but after the amplify edge it
+* closes only with STEP, once S_rst's and S_az's gates are both below half supply, so it
+* never shorts Cf while S_rst still holds X.
 Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
 Xdaz VDD VSS NB AZ AZWAIT GAZ GAZB driver fall=8 delay=10f
-Xfbb FBB FB VDD VSS sg13g2_inv_1
-Xfbgo FBGO FBB GAZ GRST VDD VSS sg13g2_nor3_1
+Xfbgob FBGOB RST STEP FB VDD VSS sg13g2_o21ai_1
+Xfbgo FBGO FBGOB VDD VSS sg13g2_inv_1
 Xdfb VDD VSS NB FBGO VSS GFB GFBB driver fall=8 delay=10f
 
 * Trim and Cfix step, reset Miller capacitor

@@ -27,15 +27,33 @@ set once from a reading at 30 C, removes what is left at that temperature.
 | VCM | input | 0.3 V reference, driven through about 10 kOhm |
 | VOUT | output | held PTAT voltage, load 1.5 pF |
 | CLK | input | 500 kHz phase clock, rising edge |
-| RST_N | input | asynchronous reset of the phase logic, active low |
-| EN | input | enables the bias; low resets the phase logic at once |
+| RST_N | input | asynchronous reset of the phase logic, active low; HOLD falls at once, the switches follow after the hold-off |
+| EN | input | enables the bias; low drops HOLD at once, and resets the logic and stops the bias after the hold-off |
 | T5..T0 | input | signed trim code, two's complement, static, 0.4 mV a step |
 | HOLD | output | high while VOUT is valid; the ADC samples on its falling edge |
 
 A conversion is four clock periods (8 us): reset, amplify, hold and a tail period in which the
 amplifier keeps VOUT while HOLD is low, so an ADC that samples on HOLD's falling edge never races
-the next reset. After RST_N is released or EN rises, the release is synchronised to CLK and HOLD
-stays low for the first four conversions (32 us) while the bias starts.
+the next reset. The reset period starts with S_fb still closed, so S_rst and S_fb short Cf and the
+op-amp pulls X, Y and VOUT to VCM + Vos from its own output. On the falling clock edge in the
+middle of the period S_fb opens and S_az closes, so Y reaches VCM without drawing its charge from
+the VCM pin. At the amplify edge S_rst opens first, then S_az once S_rst's gate is near an NMOS
+threshold, and only then does S_fb close and the diode, Cfix and the trim step.
+
+| period | switches closed | diode | HOLD |
+|---|---|---|---|
+| reset, first half | S_rst, S_fb | 8 units | low |
+| reset, second half | S_rst, S_az | 8 units | low |
+| amplify | S_fb | 1 unit | low |
+| hold | S_fb | 1 unit | high |
+| tail | S_fb | 1 unit | low |
+
+RST_N or EN low drops HOLD at once. The switch state and the bias follow the late clear, which two
+hold-off cells (an rppd resistor into a cap_cmim, no bias current) pass on 210 to 270 ns later, so
+an ADC that samples on HOLD's falling edge still reads the held output. A low pulse shorter than
+the hold-off drops HOLD alone, and HOLD returns in the next conversion. After RST_N is released or
+EN rises, the release is synchronised to CLK and HOLD stays low for the first four conversions
+(32 us) while the bias starts.
 
 ## Results
 
