@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VVP_PATH = "$ROOT/build/rtl/phasegen.vvp"
 
-# HOLD rises in the first conversion after one blanked conversion, 17 us into the run.
+# The logic is compiled with one blanked conversion instead of four, which halves the run
+# and leaves the order of HOLD and the switches alone. HOLD then rises 17 us into the run.
 BLANK = 1
 ABORT_US = 18.0
 STOP_US = 18.4

@@ -29,6 +29,14 @@ Rt0 c0 t0 1k
 Xdut vdd 0 vcm vout en rstl azl hil fbl t5 t4 t3 t2 t1 t0 macro
 Xload vout 0 cap_cmim w=31.6u l=31.6u
 
+* Start with S_az open, as every reset edge finds it
+* The AZ driver's hold path is a latch, and at the DC point in the first half of reset
+* either state is a solution. With S_az closed there, S_fb and S_az tie VOUT to VCM, and
+* the first conversion read about 1 mV apart between runs of one mismatch sample at
+* slow. A nodeset did not hold through gmin stepping, so S_az's gate is held low while
+* the DC point is found.
+.ic v(xdut.xcore.gaz)=0
+
 .control
 set num_threads=1
 save v(vout) v(vcm)

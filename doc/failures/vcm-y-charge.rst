@@ -23,8 +23,9 @@ interval after the reset edge before S_rst closes (amplify with the reset capaci
 97.5 and 98.3 degrees. The same private deck with the bench's own nodesets failed its operating
 point at fast, and ran once the nodesets of the two older configurations were left out.
 
-The VCM bench then gave ``vcm_1k_mv = -0.032`` and ``vcm_30k_mv = 0.100`` at tt. What is left
-is S_fb's own channel charge and Vos times Cf + Cg, drawn when S_az closes 1 us before the end
-of reset. Positive trim codes still draw up to about 27 fC from VCM at the reset edge, when the
-set plates return to VCM, which recovers within the reset period with a 10 kOhm source but not
-with 30 kOhm.
+The VCM bench then gave ``vcm_1k_mv = -0.032`` and ``vcm_30k_mv = 0.100`` at tt (``signoff sim
+signoff/oshtrim.toml vcm --corner tt``, schematic). What is left is S_fb's own channel charge and
+Vos times Cf + Cg, drawn when S_az closes 1 us before the end of reset. The bench runs at code 0.
+By estimate, positive trim codes still draw up to about 27 fC from VCM at the reset edge, when
+the set plates return to VCM, which a 10 kOhm source restores within the reset period and a
+30 kOhm source would not fully restore. That case was not simulated.
