@@ -114,6 +114,44 @@ class Mos:
         pad_x = (low + max(high, low + 0.3)) / 2
         contact = sheet.pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
         sheet.place(contact, pad_x, (y1 + y2) / 2)
-        sheet.box("Metal1", low, (y1 + y2) / 2 - 0.08, max(high, low + 0.3), (y1 + y2) / 2 + 0.08)
-        self.gate = (low, (y1 + y2) / 2 - 0.08, max(high, low + 0.3), (y1 + y2) / 2 + 0.08)
+        # A full-height pad at least 0.4 um wide keeps Metal1 above its minimum area (M1.d)
+        pad = (min(low, pad_x - 0.2), y1, max(high, low + 0.3, pad_x + 0.2), y2)
+        sheet.box("Metal1", *pad)
+        self.gate = pad
+        self.gate_x = pad_x
         self.width = finger
+
+
+def via(sheet, bottom, top, x, y, columns=1, rows=1):
+    """A kit via stack from one metal to another, centred at (x, y)."""
+    params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+    if top == "TopMetal1":
+        params.update(vt1_columns=1, vt1_rows=1)
+    sheet.place(sheet.pcell("via_stack", **params), x, y)
+    # The stack's own Metal3 and Metal4 pads are under those layers' minimum area
+    layers = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+    for layer in layers[layers.index(bottom) + 1:layers.index(top)]:
+        if layer in ("Metal3", "Metal4"):
+            sheet.box(layer, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
+
+
+def hline(sheet, layer, x1, x2, y, width):
+    sheet.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(sheet, layer, x, y1, y2, width):
+    sheet.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def well_tie(sheet, x1, y1, x2, y2):
+    """An N+ tie in NWell, drawn plainly: the kit's ntap1 adds an nBuLay that Magic
+    extracts as a well of its own, apart from the transistors' NWell around it."""
+    sheet.box("Activ", x1, y1, x2, y2)
+    sheet.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+    columns = max(1, int((x2 - x1 - 0.14 + 0.18) // 0.34))
+    rows = max(1, int((y2 - y1 - 0.14 + 0.18) // 0.34))
+    left = (x1 + x2) / 2 - (columns * 0.34 - 0.18) / 2
+    bottom = (y1 + y2) / 2 - (rows * 0.34 - 0.18) / 2
+    for i in range(columns):
+        for j in range(rows):
+            sheet.box("Cont", left + i * 0.34, bottom + j * 0.34, left + i * 0.34 + 0.16, bottom + j * 0.34 + 0.16)
