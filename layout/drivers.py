@@ -101,3 +101,113 @@ def driver(layout, name, fall, delay):
     ports["VDD"] = ("Metal1", 0, VDD_RAIL[0], 0.5, VDD_RAIL[1])
     sheet.width = width
     return sheet, ports
+
+
+# Block: kit cells in a row at the bottom, the drivers stacked above, trunks on the left
+GATES = [("Xfbgob", "sg13g2_o21ai_1", {"Y": "FBGOB", "A1": "RST", "A2": "STEP", "B1": "FB"}),
+         ("Xfbgo", "sg13g2_inv_1", {"Y": "FBGO", "A": "FBGOB"}),
+         ("Xstepb", "sg13g2_or3_1", {"X": "STEPB", "A": "RST", "B": "GAZ", "C": "GRST"}),
+         ("Xstep", "sg13g2_inv_1", {"Y": "STEP", "A": "STEPB"}),
+         ("Xhi", "sg13g2_or2_1", {"X": "HIF", "A": "HI", "B": "GAZ"})]
+DRIVERS = [("Xdrst", 1, 80e-15, {"IN": "RST", "WAIT": "VSS", "OUT": "GRST", "NB": "NB"}),
+           ("Xdaz", 8, 10e-15, {"IN": "AZ", "WAIT": "AZWAIT", "OUT": "GAZ", "NB": "NB"}),
+           ("Xdfb", 8, 10e-15, {"IN": "FBGO", "WAIT": "VSS", "OUT": "GFB", "OUTB": "GFBB", "NB": "NB"})]
+GATE_TRACKS = ["HIF", "HI", "FB", "STEPB", "STEP", "FBGO", "GAZ", "GRST", "RST", "FBGOB"]
+TRUNKS = ["NB", "RST", "GRST", "AZ", "AZWAIT", "GAZ", "FBGO", "GFB", "GFBB", "STEP", "STEPB", "FB", "HI", "HIF"]
+PORTS = ["VDD", "VSS", "NB", "RST", "AZ", "FB", "HI", "HIF", "GRST", "GAZ", "GFB", "GFBB", "STEP", "STEPB", "AZWAIT"]
+SUPPLY = {"VSS": -1.5, "VDD": -3.5}
+GATE_ROW = 6.5
+
+
+def pins(cell):
+    """Pin boxes of a kit cell by label, in um."""
+    layout = cell.layout()
+    boxes = [s.box for s in cell.shapes(layout.layer(8, 2)).each()]
+    found = {}
+    for text in cell.shapes(layout.layer(8, 25)).each():
+        point = text.text.trans.disp
+        for box in boxes:
+            if box.contains(point):
+                found[text.text.string] = (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    return found
+
+
+def draw(layout):
+    sheet = Sheet(layout, "drivers")
+    trunk = dict(SUPPLY)
+    trunk.update({net: -5.0 - 0.8 * k for k, net in enumerate(TRUNKS)})
+    reach = {net: 0.0 for net in trunk}
+
+    def tap(net, x, y, layer):
+        """From a Metal2 or Metal3 wire end at (x, y) west to the net's trunk."""
+        tx = trunk[net]
+        sheet.box(layer, tx - 0.145, y - 0.1, x, y + 0.1)
+        if layer == "Metal2":
+            via(sheet, "Metal2", "Metal4", tx, y)
+            sheet.box("Metal3", tx - 0.145, y - 0.28, tx + 0.145, y + 0.28)
+        else:
+            via(sheet, "Metal3", "Metal4", tx, y)
+        reach[net] = max(reach[net], y + 0.3)
+
+    def supply(net, x, y1, y2):
+        """A Metal1 rail from x west to its supply trunk."""
+        tx = trunk[net]
+        sheet.box("Metal1", tx - 0.75, y1, x, y2)
+        sheet.place(sheet.pcell("via_stack", b_layer="Metal1", t_layer="Metal4", vn_columns=2, vn_rows=2),
+                    tx, (y1 + y2) / 2)
+        reach[net] = max(reach[net], y2)
+
+    # Kit cells abutted on shared rails, pins down to Metal3 tracks below the row
+    tracks = {net: 1.0 + 0.5 * k for k, net in enumerate(GATE_TRACKS)}
+    span = {}
+    x = 0.0
+    for _, name, nets in GATES:
+        cell = sheet.stdcell(name)
+        sheet.place(cell, x, GATE_ROW)
+        found = pins(cell)
+        for pin, net in nets.items():
+            x1, y1, x2, y2 = found[pin]
+            px, py = round(x + (x1 + x2) / 2, 2), round(GATE_ROW + (y1 + y2) / 2, 2)
+            sheet.box("Via1", px - 0.095, py - 0.095, px + 0.095, py + 0.095)
+            sheet.box("Metal2", px - 0.1, py - 0.145, px + 0.1, py + 0.145)
+            if name == "sg13g2_or2_1" and pin == "B":
+                # B sits straight above A, so its lead steps aside first
+                sheet.box("Metal2", px - 0.1, py - 0.1, px + 0.6, py + 0.1)
+                px += 0.5
+            sheet.box("Metal2", px - 0.1, tracks[net], px + 0.1, py + 0.1)
+            via(sheet, "Metal2", "Metal3", px, tracks[net])
+            low, high = span.get(net, (px, px))
+            span[net] = (min(low, px), max(high, px))
+        x += cell.bbox_per_layer(layout.layer(189, 4)).width() / 1000
+    for net, (low, high) in span.items():
+        if net in trunk:
+            tap(net, high + 0.145, tracks[net], "Metal3")
+        else:
+            sheet.box("Metal3", low - 0.145, tracks[net] - 0.1, high + 0.145, tracks[net] + 0.1)
+    supply("VSS", x, GATE_ROW - 0.22, GATE_ROW + 0.22)
+    supply("VDD", x, GATE_ROW + 3.56, GATE_ROW + 4.0)
+
+    # Drivers stacked above, inputs and outputs west to the trunks
+    cells = {}
+    y = GATE_ROW + 5.2
+    for _, fall, delay, nets in DRIVERS:
+        if (fall, delay) not in cells:
+            cells[(fall, delay)] = driver(layout, f"driver_{fall}_{round(delay * 1e15)}", fall, delay)
+        cell, ports = cells[(fall, delay)]
+        sheet.place(cell.cell, 0, y)
+        for pin, net in nets.items():
+            layer, x1, y1, x2, y2 = ports[pin]
+            tap(net, x1 + 0.2, y + (y1 + y2) / 2, layer)
+        for net in ("VSS", "VDD"):
+            layer, x1, y1, x2, y2 = ports[net]
+            supply(net, x1 + 0.2, y + y1, y + y2)
+        y += HEIGHT + 0.6
+
+    # Trunks down to the ports on the bottom edge
+    ports = {}
+    for net, tx in trunk.items():
+        half = 0.75 if net in SUPPLY else 0.15
+        sheet.box("Metal4", tx - half, 0, tx + half, reach[net])
+        if net in PORTS:
+            ports[net] = ("Metal4", tx - half, 0, tx + half, 0.5)
+    return sheet, ports
