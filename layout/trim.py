@@ -1,6 +1,7 @@
-"""Trim capacitors: 63 units on T in rows by bit, a dummy ring, and the bridge Cb to X."""
+"""Trim: 63 capacitor units on T with a dummy ring and the bridge Cb to X, and a row of bit cells."""
 
 from layout.kit import Sheet
+from layout.rows import Channel, Row, via
 
 UNIT = 1.77  # about 5 fF
 PITCH = 3.6
@@ -15,7 +16,7 @@ ROWS = [
 ]
 
 
-def draw(layout):
+def capacitors(layout):
     sheet = Sheet(layout, "trim_array")
     unit = sheet.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     at = lambda k: k * PITCH  # noqa: E731
@@ -56,15 +57,15 @@ def draw(layout):
         sheet.box("Metal4", at(column) + UNIT / 2 - 0.15, at(7) + UNIT / 2 - 0.145, at(column) + UNIT / 2 + 0.15, north)
         ports[f"B{bit}"] = ("Metal4", at(column) + UNIT / 2 - 0.15, north - 0.5, at(column) + UNIT / 2 + 0.15, north)
 
-    # Rows of one bit joined west of the ring, and brought out at the bottom
+    # Rows of one bit joined west of the ring and brought out at the top, next to the bit
+    # cells. The lowest bit runs nearest the ring, so no line crosses another bit's rows.
     for bit, heights in lines.items():
-        low, high = min(heights), max(heights)
-        x = west - 1.0 - 0.8 * (5 - bit)
-        sheet.box("Metal4", x - 0.15, low - 0.15, west, low + 0.15)
+        low = min(heights)
+        x = west - 1.0 - 0.8 * (bit - 2)
         for y in heights:
             sheet.box("Metal4", x - 0.15, y - 0.15, west, y + 0.15)
-        sheet.box("Metal4", x - 0.15, at(-2), x + 0.15, high + 0.15)
-        ports[f"B{bit}"] = ("Metal4", x - 0.15, at(-2), x + 0.15, at(-2) + 0.5)
+        sheet.box("Metal4", x - 0.15, low - 0.15, x + 0.15, north)
+        ports[f"B{bit}"] = ("Metal4", x - 0.15, north - 0.5, x + 0.15, north)
 
     # T out through the empty place at the top right, down to Metal4 and east
     tap = sheet.pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vt1_columns=1, vt1_rows=1)
@@ -105,4 +106,124 @@ def draw(layout):
     for x, y in ((inner, inner), (outer, outer)):
         sheet.place(tap, x, y)
     ports["VSS"] = ("Metal5", inner - 0.5, inner - 0.5, inner + 0.5, inner + 0.5)
+    return sheet, ports
+
+
+# Bit cells north of the array: VSS rail, NMOS row, channel, PMOS row, VDD rail
+BASE = 39.6
+NROW = BASE + 1.4
+FIRST = NROW + 1.3
+PROW = FIRST + 4.1
+VDD_RAIL = (PROW + 1.0, PROW + 2.2)
+TOP = VDD_RAIL[1] + 0.3
+BIT_TRACKS = ["STEP", "T", "N", "SB", "S", "B", "VCM"]
+RESET_TRACKS = ["STEP", "TRST", "TOP", None, None, None, "VCM"]
+
+
+def bit(layout, sign):
+    """One bit: the NAND of STEP and Tk, its inverter, and the plate switches H and L.
+
+    Returns the cell, its width, and where Tk leaves and the bit line lands."""
+    sheet = Sheet(layout, "trim_sign" if sign else "trim_bit")
+    channel = Channel(sheet, FIRST, BIT_TRACKS)
+    # The sign bit's plate rests at VSS, so its switches take the other phases
+    high, low = ("S", "SB") if sign else ("SB", "S")
+    nmos = Row(sheet, "nmos", NROW, BASE + 0.8, "VSS")
+    nmos.add(0.3, 0.13, ["VSS", "N"], "T")
+    nmos.add(0.3, 0.13, ["N", "SB"], "STEP")
+    nmos.add(0.3, 0.13, ["VSS", "S"], "SB")
+    nmos.add(0.3, 0.13, ["VSS", "B"], low)
+    nmos.add(0.3, 0.13, ["B", "VCM"], high)
+    pmos = Row(sheet, "pmos", PROW, VDD_RAIL[0], "VDD")
+    pmos.add(0.5, 0.13, ["VDD", "SB"], "STEP")
+    pmos.add(0.5, 0.13, ["SB", "VDD"], "T")
+    pmos.add(0.5, 0.13, ["VDD", "S"], "SB")
+    channel.take(nmos)
+    channel.take(pmos)
+
+    # Tk up to the top edge on Metal3, the bit line up to its track on Metal4, both clear of
+    # the PMOS leads
+    tx, bx = pmos.end + 1.0, pmos.end + 2.2
+    via(sheet, "Metal2", "Metal3", tx, channel.track["T"])
+    sheet.box("Metal3", tx - 0.1, channel.track["T"], tx + 0.1, TOP)
+    channel.extend("T", tx)
+    land(sheet, bx, channel.track["B"])
+    channel.extend("B", bx)
+    width = max(nmos.end, bx + 0.3) + 0.5
+    for net in ("STEP", "VCM"):
+        channel.extend(net, 0.145)
+        channel.extend(net, width - 0.145)
+    channel.draw()
+    return sheet, width, tx, (bx, channel.track["B"])
+
+
+def land(sheet, x, y):
+    """A Metal4 line onto a Metal2 track, the Metal3 between lengthened for M3.d."""
+    via(sheet, "Metal2", "Metal4", x, y)
+    sheet.box("Metal3", x - 0.145, y - 0.28, x + 0.145, y + 0.28)
+
+
+def draw(layout):
+    sheet = Sheet(layout, "trim")
+    array, inner = capacitors(layout)
+    sheet.place(array.cell, 0, 0)
+    ports = {"X": inner["X"]}
+    north = inner["B5"][4]
+    lines = {k: (inner[f"B{k}"][1] + inner[f"B{k}"][3]) / 2 for k in range(6)}
+
+    # Bit cells from bit 5 at the west, bit 5 straight above its line and the others east of
+    # theirs. Bit lines jog east on Metal4 between the ring and the row, bit 0 lowest, so no
+    # jog crosses another bit's line.
+    plain, width, tx, (bx, by) = bit(layout, False)
+    sign, *_ = bit(layout, True)
+    start = round(lines[5] - bx, 2)
+    for k in range(6):
+        x = start + (5 - k) * width
+        sheet.place(sign.cell if k == 5 else plain.cell, x, 0)
+        level = north + 1.2 + 0.6 * k if k < 5 else by
+        sheet.box("Metal4", lines[k] - 0.15, north - 0.5, lines[k] + 0.15, level + 0.15)
+        sheet.box("Metal4", lines[k] - 0.15, level - 0.15, x + bx + 0.15, level + 0.15)
+        sheet.box("Metal4", x + bx - 0.15, level - 0.15, x + bx + 0.15, by)
+        ports[f"T{k}"] = ("Metal3", x + tx - 0.1, TOP - 0.5, x + tx + 0.1, TOP)
+
+    # T reset switch east of bit 0. T comes round from the bridge's west side, below the jogs.
+    x = start + 6 * width
+    channel = Channel(sheet, FIRST, RESET_TRACKS)
+    nmos = Row(sheet, "nmos", NROW, BASE + 0.8, "VSS", x=x)
+    nmos.add(0.3, 0.13, ["VCM", "TOP"], "TRST")
+    channel.take(nmos)
+    tx, ty = nmos.end + 1.0, channel.track["TOP"]
+    land(sheet, tx, ty)
+    channel.extend("TOP", tx)
+    east = tx + 1.0
+    channel.extend("STEP", x + 0.145)
+    channel.extend("VCM", x + 0.145)
+    channel.extend("VCM", east - 0.145)
+    channel.extend("TRST", east - 0.145)
+    channel.draw()
+    t_line = inner["T"]
+    rise, level = t_line[1] - 0.5, north + 0.6
+    sheet.box("Metal4", rise - 0.15, t_line[2], rise + 0.15, level + 0.15)
+    sheet.box("Metal4", rise - 0.15, level - 0.15, tx + 0.15, level + 0.15)
+    sheet.box("Metal4", tx - 0.15, level - 0.15, tx + 0.15, ty)
+    ports["TRST"] = ("Metal2", east - 0.5, channel.track["TRST"] - 0.1, east, channel.track["TRST"] + 0.1)
+
+    # Rails and ties along the whole row
+    west = start
+    sheet.box("Metal1", west, BASE, east, BASE + 0.8)
+    sheet.place(sheet.pcell("ptap1", w=f"{east - west - 0.4:.2f}u", l="0.6u"), west + 0.2, BASE + 0.1)
+    sheet.box("Metal1", west, VDD_RAIL[0], east, VDD_RAIL[1])
+    sheet.place(sheet.pcell("ntap1", w=f"{east - west - 0.4:.2f}u", l="1u"), west + 0.2, VDD_RAIL[0] + 0.1)
+    sheet.box("NWell", west, PROW - 0.75, east, TOP)
+    ports["VSS"] = ("Metal1", west, BASE, west + 0.5, BASE + 0.8)
+    ports["VDD"] = ("Metal1", west, VDD_RAIL[0], west + 0.5, VDD_RAIL[1])
+    for net in ("STEP", "VCM"):
+        y = channel.track[net]
+        ports[net] = ("Metal2", west, y - 0.1, west + 0.5, y + 0.1)
+
+    # Dummy ring up to the row's VSS rail on Metal5, west of bit 3's landing
+    strap = start + 2 * width + 1.0
+    sheet.box("Metal5", strap - 0.5, north - 0.9, strap + 0.5, BASE + 0.4)
+    sheet.place(sheet.pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2),
+                strap, BASE + 0.4)
     return sheet, ports
