@@ -8,7 +8,7 @@ from layout.rows import Channel, Row, lift, via
 # Driver rows and tracks
 RAIL = 0.8
 NROW = 1.4
-# N1 and OUT reach their capacitors through top-metal stacks, which need a free track either side
+# N1 and OUT reach their capacitors through top-metal stacks, which need a free track beside them
 TRACKS = ["N1", None, "OUT", None, "NB", "NC", "NW", "SO", "NS", "VSS", "IN", "WAIT", "OUTB", "S", "SB",
           "PS", "NP", "VDD"]
 FIRST = 4.4
@@ -61,27 +61,32 @@ def driver(layout, name, fall, delay):
     lift(sheet, 0.4, sum(VDD_RAIL) / 2)
     channel.join("VDD", 0.4, sum(VDD_RAIL) / 2, "Metal3")
 
-    # Load and delay capacitors over the right part of the NMOS row, bottom plates on VSS
-    load, hold = side(100e-15), side(delay)
-    out_y, n1_y = channel.track["OUT"], channel.track["N1"]
-    cx = pmos.end + 3.2
-    dx = cx + load + 2.0
-    cy, dy = max(1.0, round(out_y - load / 2, 2)), max(1.0, round(n1_y - hold / 2, 2))
-    sheet.place(sheet.pcell("cmim", w=f"{load:.3f}u", l=f"{load:.3f}u"), cx, cy)
-    sheet.place(sheet.pcell("cmim", w=f"{hold:.3f}u", l=f"{hold:.3f}u"), dx, dy)
-    sheet.box("Metal5", cx - 0.6, 0.3, dx + hold + 0.6, max(cy + load, dy + hold) + 0.6)
+    # Delay capacitor over the channel amid N1's own leads, to keep N1's wiring short. Its
+    # top-metal stack may stand anywhere on N1's track, since no other PMOS lead comes down
+    # that far.
     top = sheet.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vt1_columns=1, vt1_rows=1)
+    plate = sheet.pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    hold, n1_y = side(delay), channel.track["N1"]
+    leads = [x for net, x, _ in nmos.leads + pmos.leads if net == "N1"]
+    vx = round((min(leads) + max(leads)) / 2, 2)
+    hx, hy = round(vx - hold / 2, 2), 5.6
+    sheet.place(sheet.pcell("cmim", w=f"{hold:.3f}u", l=f"{hold:.3f}u"), hx, hy)
+    sheet.place(top, vx, n1_y)
+    sheet.box("TopMetal1", vx - 0.82, n1_y - 0.82, vx + 0.82, hy + min(hold, 2.0))
+    sheet.box("Metal5", hx + hold - 0.4, 0.3, hx + hold + 0.6, hy)
+    sheet.place(plate, hx + hold + 0.1, RAIL / 2)
+
+    # Load capacitor over the right part of the NMOS row
+    load, out_y = side(100e-15), channel.track["OUT"]
+    cx = pmos.end + 3.2
+    cy = max(1.0, round(out_y - load / 2, 2))
+    sheet.place(sheet.pcell("cmim", w=f"{load:.3f}u", l=f"{load:.3f}u"), cx, cy)
+    sheet.box("Metal5", cx - 0.6, 0.3, cx + load + 0.6, cy)
     sheet.place(top, cx - 2.0, out_y)
     sheet.box("TopMetal1", cx - 2.0, out_y - 0.82, cx + load / 2, out_y + 0.82)
     channel.extend("OUT", cx - 2.0)
-    end = dx + hold + 2.0
-    sheet.place(top, end, n1_y)
-    sheet.box("TopMetal1", dx + hold / 2, n1_y - 0.82, end, n1_y + 0.82)
-    channel.extend("N1", end)
-    plate = sheet.pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    for x in (cx + 1.0, dx + hold - 0.5):
-        sheet.place(plate, x, RAIL / 2)
-    width = max(nmos.end, end + 0.82) + 0.6
+    sheet.place(plate, cx + 1.0, RAIL / 2)
+    width = max(nmos.end, cx + load + 0.6) + 0.6
 
     # Inputs and outputs at the left edge
     for net in ("IN", "WAIT", "OUT", "OUTB", "NB"):
@@ -99,7 +104,6 @@ def driver(layout, name, fall, delay):
              for net in ("IN", "WAIT", "OUT", "OUTB", "NB")}
     ports["VSS"] = ("Metal1", 0, 0, 0.5, RAIL)
     ports["VDD"] = ("Metal1", 0, VDD_RAIL[0], 0.5, VDD_RAIL[1])
-    sheet.width = width
     return sheet, ports
 
 

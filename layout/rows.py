@@ -1,7 +1,5 @@
 """Transistor rows on either side of a channel of Metal2 tracks, for small logic."""
 
-from layout.kit import Sheet  # noqa: F401
-
 PAD = 0.41  # gate contact centre, left of the device's Activ
 GAP = 1.05  # Activ to Activ, room for the next gate contact
 PITCH = 0.5  # Metal2 tracks

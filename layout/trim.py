@@ -186,7 +186,8 @@ def draw(layout):
         sheet.box("Metal4", x + bx - 0.15, level - 0.15, x + bx + 0.15, by)
         ports[f"T{k}"] = ("Metal3", x + tx - 0.1, TOP - 0.5, x + tx + 0.1, TOP)
 
-    # T reset switch east of bit 0. T comes round from the bridge's west side, below the jogs.
+    # T reset switch east of bit 0. T rises between the ring and the bridge and runs east well
+    # below bit 0's jog, since every fF between T and a bit line adds to that bit's weight.
     x = start + 6 * width
     channel = Channel(sheet, FIRST, RESET_TRACKS)
     nmos = Row(sheet, "nmos", NROW, BASE + 0.8, "VSS", x=x)
@@ -202,7 +203,7 @@ def draw(layout):
     channel.extend("TRST", east - 0.145)
     channel.draw()
     t_line = inner["T"]
-    rise, level = t_line[1] - 0.5, north + 0.6
+    rise, level = t_line[3] + 0.9, north - 3.4
     sheet.box("Metal4", rise - 0.15, t_line[2], rise + 0.15, level + 0.15)
     sheet.box("Metal4", rise - 0.15, level - 0.15, tx + 0.15, level + 0.15)
     sheet.box("Metal4", tx - 0.15, level - 0.15, tx + 0.15, ty)
