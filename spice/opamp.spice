@@ -82,7 +82,10 @@ XCvc VC VSS cap_cmim w=20u l=20u
 XMbc2 PBS VC S2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbb2 S2 VC VSS VSS sg13_lv_nmos w=1u l=6.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd PBS PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XCpbs PBS VDD cap_cmim w=79u l=79u
+* One MIM device may cover at most 5625 um2, so each large capacitor is drawn as
+* equal parallel parts of the same total area.
+XCpbs1 PBS VDD cap_cmim w=55.86u l=55.86u
+XCpbs2 PBS VDD cap_cmim w=55.86u l=55.86u
 
 * Second-stage source, 14 units on the local gate
 XMs1 OUT PBS VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -111,13 +114,13 @@ XCc M OUT cap_cmim w=29u l=29u
 * with it. The park device gives MX a DC path when RSTC is low, since the off
 * switch alone leaves it floating and the operating point fails at -20 C.
 XMr M RSTC MX VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCx MX OUT cap_cmim w=160u l=160u
+XCx1 MX OUT cap_cmim w=71.55u l=71.55u
+XCx2 MX OUT cap_cmim w=71.55u l=71.55u
+XCx3 MX OUT cap_cmim w=71.55u l=71.55u
+XCx4 MX OUT cap_cmim w=71.55u l=71.55u
+XCx5 MX OUT cap_cmim w=71.55u l=71.55u
 XMpk MX RSTC OUT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Wire estimates
-CwT TAIL VSS 60f
-CwO1 O1 VSS 10f
-CwN1 N1 VSS 5f
-CwM M VSS 5f
-CwX MX VSS 10f
+* This cell carries no wire estimates because LVS refuses ideal elements. The
+* extracted layout brings the real wiring.
 .ends opamp
