@@ -5,9 +5,9 @@ RTL := rtl/phasegen.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl test test-rtl test-python signoff check chain crossings clean
+.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean
 
-all: rtl
+all: rtl gds
 
 rtl: $(BUILD)/phasegen.vvp $(BUILD)/reset_tb.vvp
 
@@ -22,18 +22,29 @@ $(BUILD)/reset_tb.vvp: tb/phasegen_reset_tb.sv $(RTL)
 test-rtl: $(BUILD)/reset_tb.vvp
 	vvp -n $<
 
+# Drawn core
+gds: build/gds/core.gds
+
+build/gds/core.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	python3 -m layout.core $@
+
+# Our own latch-up tie and wide-metal spacing rules on the core
+rules: build/gds/core.gds
+	python3 layout/rules.py $<
+
 test-python:
 	python3 -m pytest -q tests
 
 test: rtl test-rtl test-python
 
 # Every configuration in signoff/, whole, one after the other
-signoff: rtl
+signoff: rtl gds
 	status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test gds rules signoff
 
 # The whole chain at the typical corner
 chain: rtl

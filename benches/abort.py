@@ -117,8 +117,7 @@ def top_level(vvp):
 def deck(header, netlist, vvp, name):
     """One run, with RST_N (name "rst") or EN (name "en") falling 1 us into HOLD."""
     fall = f" {ABORT_US}u {{vdd}} {ABORT_US + 0.005}u 0"
-    includes = "\n".join(
-        f".include {ROOT / 'spice' / file}" for file in ("core.spice", "macro.spice"))
+    includes = f".include {ROOT / 'spice' / 'macro.spice'}"
     body = CIRCUIT.format(pin={"rst": "RST_N", "en": "EN"}[name], name=name,
                           rst_abort=fall if name == "rst" else "",
                           en_abort=fall if name == "en" else "",

@@ -1,4 +1,5 @@
 Oshtrim mirror headroom and 1x/8x current ratio
+.include spice/opamp.spice
 
 * supply and enable
 Vsup vsup 0 {vdd}

@@ -1,4 +1,5 @@
 Oshtrim op-amp loop gain in the reset and amplify configurations
+.include spice/opamp.spice
 
 * One configuration: bias, front end, the core's capacitors and switches, op-amp
 * The front end stays in for amplify too. Its diode at one unit is about 27 kOhm in

@@ -1,4 +1,5 @@
 Oshtrim sampled output noise, estimated from .noise
+.include spice/opamp.spice
 * ngspice has no periodic noise analysis, so each sampled quantity comes from a
 * .noise run in the configuration it is sampled in. Every spectrum goes to a file
 * in the run folder, and benches/noise_post.py integrates and sums them.

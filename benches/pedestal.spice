@@ -1,5 +1,7 @@
 Oshtrim pedestal: zero input, S_rst and S_az opening in both orders, third conversion
 .include spice/core.spice
+.include spice/bias.spice
+.include spice/frontend.spice
 .include benches/phases.spice
 
 * Supply, VCM and EN through their source resistances

@@ -15,6 +15,11 @@ from analysis import sheu  # noqa: E402
 
 CORE = ROOT / "spice" / "core.spice"
 
+# The configuration supplies the core drawn and extracted; the copy here is the schematic,
+# with the op-amp, trim and drivers from their own files
+SUBCELLS = "\n".join(f".include {ROOT / 'spice' / name}"
+                      for name in ("opamp.spice", "trim.spice", "driver.spice"))
+
 # S_rst as drawn in the core, for the device sweeps
 SWITCH = "w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
@@ -141,6 +146,7 @@ def ac_deck(header, netlist, vdd, vcm):
     return f"""S_rst environment in reset, AC
 .include {header}
 .include {netlist}
+{SUBCELLS}
 {core_copy(1)}
 {reset_circuit(vdd, vcm, vdd)}
 IX 0 X DC 0 AC 1
@@ -244,6 +250,7 @@ def transient_deck(header, netlist, vdd, vcm, fall, wave, step):
     return f"""S_rst pedestal in reset, driver fall={fall}
 .include {header}
 .include {netlist}
+{SUBCELLS}
 {core_copy(fall)}
 {reset_circuit(vdd, vcm, edge)}
 .control

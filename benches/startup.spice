@@ -1,4 +1,5 @@
 Oshtrim bias start-up after supply ramps and an enable pulse
+.include spice/opamp.spice
 
 Vcm cm0 0 {vcm}
 

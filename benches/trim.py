@@ -55,8 +55,7 @@ def deck(header, netlist, temp_c, code):
     pins = "\n".join(
         f"Vcode{bit} code{bit} 0 {{{'vdd' if level else '0'}}}\nRcode{bit} code{bit} t{bit} 1k"
         for bit, level in zip(range(5, -1, -1), levels))
-    includes = "\n".join(
-        f".include {ROOT / 'spice' / name}" for name in ("core.spice", "macro.spice"))
+    includes = f".include {ROOT / 'spice' / 'macro.spice'}"
     phases = (ROOT / "benches" / "phases.spice").read_text()
     body = CIRCUIT.format(code_pins=pins, stop=READ_TIME_US + 0.1, read=READ_TIME_US)
     return "\n".join([f"Oshtrim trim bench at {temp_c:g} C, code {code}", header, netlist,

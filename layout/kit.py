@@ -128,11 +128,11 @@ def via(sheet, bottom, top, x, y, columns=1, rows=1):
     if top == "TopMetal1":
         params.update(vt1_columns=1, vt1_rows=1)
     sheet.place(sheet.pcell("via_stack", **params), x, y)
-    # The stack's own Metal3 and Metal4 pads are under those layers' minimum area
+    # The stack's own pads on the metals in between are under their minimum area
     layers = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
     for layer in layers[layers.index(bottom) + 1:layers.index(top)]:
-        if layer in ("Metal3", "Metal4"):
-            sheet.box(layer, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
+        if layer != "Metal5":
+            sheet.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def hline(sheet, layer, x1, x2, y, width):

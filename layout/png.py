@@ -18,9 +18,10 @@ def main(gds, png, width=900):
     view.load_layout(gds)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

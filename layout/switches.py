@@ -4,6 +4,7 @@ from layout.kit import Mos, Sheet, hline, via, vline, well_tie
 
 TRACK = 0.3
 GATE_LINE = 0.2
+WEST, EAST = -2.5, 22.0
 
 # Channel-side tracks above the devices, gate tracks below; X sits on its own at the top,
 # with VSS between it and VOUT
@@ -13,7 +14,7 @@ GATES = {"GRST": -1.5, "GAZ": -2.3, "GFB": -3.1, "GFBB": -3.9, "STEPB": -4.7, "S
 
 def draw(layout):
     sheet = Sheet(layout, "switches")
-    west, east = -2.5, 22.0
+    west, east = WEST, EAST
 
     # Devices, one row, strips named from the left
     rows = [

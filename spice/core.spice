@@ -1,4 +1,8 @@
 * Oshtrim amplifier core: CDS switched-capacitor gain stage with its switches, drivers and trim
+.include opamp.spice
+.include trim.spice
+.include driver.spice
+
 .subckt core VDD VSS VCM D VOUT PB NB RST AZ HI FB HIF GRST AZWAIT T5 T4 T3 T2 T1 T0
 
 * Input and feedback capacitors, Cu = 0.5 pF (18.2 um square)
@@ -68,10 +72,4 @@ Xstep STEP STEPB VDD VSS sg13g2_inv_1
 * is well off. Waiting for S_fb as well cost about 80 ns of settling.
 Xhi HIF HI GAZ VDD VSS sg13g2_or2_1
 
-* Estimated wire loads
-Cwx X VSS 30f
-Cwy Y VSS 20f
-Cwo VOUT VSS 30f
-Cwd D VSS 50f
-Cwf BFIX VSS 5f
 .ends core

@@ -16,4 +16,7 @@ XCdec6 VCM VSS cap_cmim w=57.7u l=57.7u
 * Estimated wire loads of the bias nets
 Cwpb PB VSS 50f
 Cwnb NB VSS 20f
+* Wire estimates between the blocks, D from the front end and VOUT out to the pin
+Cwd D VSS 50f
+Cwo VOUT VSS 30f
 .ends macro
