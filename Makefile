@@ -70,7 +70,7 @@ $(CROSSINGS)/oshtrim.toml: signoff/oshtrim.toml signoff/oshtrim.limits.toml
 	  >> $(CROSSINGS)/oshtrim.limits.toml
 	sed 's|^include = .*|include = "$(CROSSINGS)/oshtrim.limits.toml"|' signoff/oshtrim.toml > $@
 
-crossings: rtl $(CROSSINGS)/oshtrim.toml
+crossings: rtl gds $(CROSSINGS)/oshtrim.toml
 	for bench in $(CROSS_BENCHES); do \
 	  for cross in $(CROSS_AT); do \
 	    set -- $$(echo $$cross | tr ':' ' '); \

@@ -144,8 +144,8 @@ def vline(sheet, layer, x, y1, y2, width):
 
 
 def well_tie(sheet, x1, y1, x2, y2):
-    """An N+ tie in NWell, drawn plainly: the kit's ntap1 adds an nBuLay that Magic
-    extracts as a well of its own, apart from the transistors' NWell around it."""
+    """An N+ tie in NWell, drawn as Activ, contacts and Metal1 without the kit's ntap1,
+    so that its size is free of ntap1's own width rule (NBL.a)."""
     sheet.box("Activ", x1, y1, x2, y2)
     sheet.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
     columns = max(1, int((x2 - x1 - 0.14 + 0.18) // 0.34))
