@@ -3,9 +3,9 @@ Oshtrim sampled output noise, estimated from .noise
 * .noise run in the configuration it is sampled in. Every spectrum goes to a file
 * in the run folder, and benches/noise_post.py integrates and sums them.
 
-* Core around X with the op-amp and the output load, switch gates through 1 kOhm
+* Core around X with the op-amp and the output load
 * BOT takes the bottom plates of Cfix and the trim bridge.
-.subckt array VDD VSS PB D VCM INP BOT OUT X Y RSTC GRST GAZ GFB GFBB
+.subckt array VDD VSS PB D VCM INP BOT OUT X Y GRST GAZ GFB GFBB
 XCin1 X D cap_cmim w=18.2u l=18.2u
 XCin2 X D cap_cmim w=18.2u l=18.2u
 XCin3 X D cap_cmim w=18.2u l=18.2u
@@ -19,17 +19,13 @@ XCg X Y cap_cmim w=5.29u l=5.29u
 XCfix X BOT cap_cmim w=5.21u l=5.21u
 XCtrim X BOT cap_cmim w=5.7u l=5.7u
 
-Xsrst X grst1 OUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsaz Y gaz1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsfbn Y gfb1 OUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xsfbp Y gfbb1 OUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-Rgrst GRST grst1 1k
-Rgaz GAZ gaz1 1k
-Rgfb GFB gfb1 1k
-Rgfbb GFBB gfbb1 1k
+Xsrst X GRST OUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsaz Y GAZ VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsfbn Y GFB OUT VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xsfbp Y GFBB OUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-Xamp VDD VSS PB INP X OUT rstc1 opamp
-Rrstc RSTC rstc1 1k
+* The reset Miller capacitor follows S_az's gate, which matches the core's STEPB in both states
+Xamp VDD VSS PB INP X OUT GAZ opamp
 
 XCl OUT VSS cap_cmim w=31.6u l=31.6u
 Cwx X VSS 30f
@@ -57,16 +53,31 @@ Vd d0 VSS dc {vd}
 Rd d0 D {rd} noisy=0
 .ends diodequiet
 
-* Supply and bias, shared by every configuration
+* Bias with the macro's own load: front end, the op-amp in the array, and the
+* three switch drivers on NB, which also drive the array's gates. Every
+* configuration has one, since a shared bias would carry several times the
+* macro's gate load on PB and narrow its noise.
+.subckt side VDD VSS EN HI RST AZ FB PB NB D GRST GAZ GFB GFBB
+Xb VDD VSS EN PB NB bias
+Xf VDD VSS PB HI D frontend
+Xdrst VDD VSS NB RST VSS GRST GRSTB driver fall=1
+Xdaz VDD VSS NB AZ GRST GAZ GAZB driver fall=8 delay=10f
+Xdfb VDD VSS NB FB VSS GFB GFBB driver fall=8 delay=10f
+Cwpb PB VSS 50f
+Cwnb NB VSS 20f
+.ends side
+
+* Supply and enable
 Vsup sup 0 dc {vdd}
 Rsup sup vdd 10
 Ven en0 0 dc {vdd}
 Ren en0 en 1k
-Xb vdd 0 en pb nb bias
 
-* Gate levels
-Vhigh high 0 dc {vdd}
-Vlow low 0 dc 0
+* Phase levels through a buffer's impedance
+Vhigh high0 0 dc {vdd}
+Rhigh high0 high 1k
+Vlow low0 0 dc 0
+Rlow low0 low 1k
 
 * Input source that .noise asks for, tied to nothing else
 Vin in 0 dc 0 ac 1
@@ -85,45 +96,49 @@ Vwd wd 0 dc 7.5
 * run's power to get the diode and VCM terms on their own.
 
 * Reset, quiet diode and VCM: op-amp and switches
+Xsrq vdd 0 en high high high low pbrq nbrq dfrq grstrq gazrq gfbrq gfbbrq side
 Xdrq 0 drq diodequiet vd=0.75 rd=3.3k
 Xvrq 0 vcmrq vcmquiet
-Xarq vdd 0 pb drq vcmrq vcmrq vcmrq outrq xrq yrq high high high low high array
+Xarq vdd 0 pbrq drq vcmrq vcmrq vcmrq outrq xrq yrq grstrq gazrq gfbrq gfbbrq array
 Bqrq qrq 0 V = v(yrq) - v(wx)*v(xrq) + v(wd)*v(drq) + {kb}*v(vcmrq)
 
 * Reset, real diode at eight units
-Xfrd vdd 0 pb high drd frontend
+Xsrd vdd 0 en high high high low pbrd nbrd drd grstrd gazrd gfbrd gfbbrd side
 Xvrd 0 vcmrd vcmquiet
-Xard vdd 0 pb drd vcmrd vcmrd vcmrd outrd xrd yrd high high high low high array
+Xard vdd 0 pbrd drd vcmrd vcmrd vcmrd outrd xrd yrd grstrd gazrd gfbrd gfbbrd array
 Bqrd qrd 0 V = v(yrd) - v(wx)*v(xrd) + v(wd)*v(drd) + {kb}*v(vcmrd)
 
 * Reset, real VCM pin
+Xsrv vdd 0 en high high high low pbrv nbrv dfrv grstrv gazrv gfbrv gfbbrv side
 Xdrv 0 drv diodequiet vd=0.75 rd=3.3k
 Xvrv 0 vcmrv vcmpin
-Xarv vdd 0 pb drv vcmrv vcmrv vcmrv outrv xrv yrv high high high low high array
+Xarv vdd 0 pbrv drv vcmrv vcmrv vcmrv outrv xrv yrv grstrv gazrv gfbrv gfbbrv array
 Bqrv qrv 0 V = v(yrv) - v(wx)*v(xrv) + v(wd)*v(drv) + {kb}*v(vcmrv)
 
 * Hold, quiet diode and VCM: op-amp noise at VOUT, and the two gains
 * X floats in amplify, so a DC path that is open at these frequencies holds it
 * at VCM + Vos with VOUT at its held level.
+Xshq vdd 0 en low low low high pbhq nbhq dfhq grsthq gazhq gfbhq gfbbhq side
 Vgd dhq0 0 dc 0.68 ac 0
 Rgd dhq0 dhq 26.6k noisy=0
 Xvhq 0 vcmhq vcmquiet
 Vgx inphq vcmhq dc 0 ac 1
-Xahq vdd 0 pb dhq vcmhq inphq 0 outhq xhq yhq low low low high low array
+Xahq vdd 0 pbhq dhq vcmhq inphq 0 outhq xhq yhq grsthq gazhq gfbhq gfbbhq array
 Lxhq xhq xdchq 1e9
 Bxhq xdchq 0 V = v(outhq) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
 
 * Hold, real diode at one unit
-Xfhd vdd 0 pb low dhd frontend
+Xshd vdd 0 en low low low high pbhd nbhd dhd grsthd gazhd gfbhd gfbbhd side
 Xvhd 0 vcmhd vcmquiet
-Xahd vdd 0 pb dhd vcmhd vcmhd 0 outhd xhd yhd low low low high low array
+Xahd vdd 0 pbhd dhd vcmhd vcmhd 0 outhd xhd yhd grsthd gazhd gfbhd gfbbhd array
 Lxhd xhd xdchd 1e9
 Bxhd xdchd 0 V = v(outhd) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
 
 * Hold, real VCM pin
+Xshv vdd 0 en low low low high pbhv nbhv dfhv grsthv gazhv gfbhv gfbbhv side
 Xdhv 0 dhv diodequiet vd=0.68 rd=26.6k
 Xvhv 0 vcmhv vcmpin
-Xahv vdd 0 pb dhv vcmhv vcmhv 0 outhv xhv yhv low low low high low array
+Xahv vdd 0 pbhv dhv vcmhv vcmhv 0 outhv xhv yhv grsthv gazhv gfbhv gfbbhv array
 Lxhv xhv xdchv 1e9
 Bxhv xdchv 0 V = v(outhv) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
 
