@@ -145,6 +145,12 @@ Bxhv xdchv 0 V = v(outhv) - 8*1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)
 * Start the floating islands near their held levels
 .nodeset v(xhq)=0.3 v(outhq)=0.75 v(xhd)=0.3 v(outhd)=0.75 v(xhv)=0.3 v(outhv)=0.75
 
+* Start every PB one Vsg below the supply
+* With six biases and no start point the operating point failed at slow, gmin and
+* source stepping included.
+.nodeset v(pbrq)={vdd-0.5} v(pbrd)={vdd-0.5} v(pbrv)={vdd-0.5}
+.nodeset v(pbhq)={vdd-0.5} v(pbhd)={vdd-0.5} v(pbhv)={vdd-0.5}
+
 * rppd into an ideal 0.5 pF, whose noise must come to kT/C
 Vrp rp0 0 dc 0
 XRp rp0 rp 0 rppd w=1u l=20u
