@@ -56,7 +56,7 @@ XMn3 NB NB VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * With the loop off NB is low and S rises, and Mstart pulls PB down until NB
 * comes up and cuts it off. Mstart is weak, so that PB, with its decoupling,
 * stops short of its final level rather than far past it. The 1u/1u device it
-* replaced drove the current to four times its final value at slow, and the
+* replaced drove the current to five times its final value at slow, and the
 * loop then took 17 us to come back through its decoupling.
 XMpu1 PU ENB VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpu2 S ENB PU VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -17,3 +17,9 @@ narrows PB's noise. With it the diode term is 0.2536 mV and the total 0.4936 mV 
 signoff/oshtrim.toml noise --corner tt``, schematic).
 Private runs with 30 and 40 pF gave 0.4924 and 0.4918 mV, so more capacitance buys little here.
 What is left of the diode term is the units' own noise and the diode's shot noise.
+
+With six biases of the new kind the operating point failed at slow: gmin and source stepping both
+failed and the transient operating point stopped with a timestep too small. One such bias, or six
+of the first chain's, converged. Every PB now starts one Vsg below the supply, and the bench
+converges by gmin stepping at tt, slow and fast, giving 0.4936, 0.4167 and 0.5936 mV. The row is
+held at tt only.

@@ -11,9 +11,9 @@ schematic), against 20 us and the plan's 10 us.
 Cause: near its final current the loop restores PB with about two thirds of a unit's gm, about
 7.5 uS at tt, so the decoupling sets a time constant of several microseconds. The 1u/1u start-up
 device also pulled PB far past its final level before NB came up and cut it off, so the loop had
-a long way back. A private deck with one macro and the 1 us ramp showed the front end's unit at
-2.4 to 3.4 times its final current 1 us after the ramp with 20 pF, then 14.4 us to settle at tt
-and 17.2 us at slow.
+a long way back. A private deck with one macro, the 1 us ramp and 20 pF showed the front end's unit
+peaking at 3.4 times its final current at tt and 4.9 times at slow, then taking 14.4 us to settle
+at tt and 17.2 us at slow.
 
 Fix: 20 pF rather than 30 pF, and a 0.3u/4u start-up device, which lets go of PB a little short
 of its final level. The same private deck then settled in 11.4 us at tt and 8.3 us at slow, with
@@ -22,3 +22,6 @@ schematic) gives 11.4 us at tt, 9.2 us at slow and 16.4 us at fast, the 1 us ram
 slowest case at tt and fast and the EN pulse at slow. At fast the start-up device lets go with the
 unit at about a quarter of its final current, and the loop climbs the rest on its own. The limit
 of 20 us is met at every corner, but the plan's 10 us is not at tt and fast.
+
+A quarter-size Msense (0.5u/2u), which lets go later, gave 12.1 us at fast but 14.4 us at slow
+with a 57% overshoot in the private deck, so it was not kept.
