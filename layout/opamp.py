@@ -13,8 +13,9 @@ EAST = 302.0
 TRACK = 0.5
 VC_TRACK = 11.5
 RSTC_TRACK = 12.7
-PBS_TRACK = 13.9
-PB_TRACK = 15.1
+SHIELD_TRACK = 13.9
+PBS_TRACK = 15.1
+PB_TRACK = 16.3
 MX_TRACK = 27.6
 M_TRACK = 28.8
 OUT_TRACK = 30.0
@@ -309,9 +310,13 @@ def draw(layout):
     ports["VSS"] = ("Metal2", 0.0, 0.0, 2.0, RAIL)
     ports["VDD"] = ("Metal2", 0.0, TOP - 3.0, 2.0, TOP)
 
-    # Channel A: VC, RSTC, PBS and PB
+    # Channel A: VC, RSTC, a VSS shield, PBS and PB
+    # RSTC swings the full supply at every amplify edge. Right beside PB and PBS it put
+    # about 1 fC on PB and 2.6 fC on PBS, and the bias took microseconds to recover, so
+    # a VSS track runs between RSTC and both of them.
     hline(sheet, "Metal4", 22.5, replica_gate, VC_TRACK, TRACK)
     hline(sheet, "Metal4", 0.0, park_gate, RSTC_TRACK, TRACK)
+    hline(sheet, "Metal4", 1.5, source.centre(1) + 0.5, SHIELD_TRACK, TRACK)
     hline(sheet, "Metal4", 120.9, source.centre(1), PBS_TRACK, TRACK)
     pb_x = tail.centre(2)
     hline(sheet, "Metal4", 0.0, pb_x, PB_TRACK, TRACK)
@@ -351,7 +356,7 @@ def draw(layout):
     riser(source.centre(1), PBS_TRACK, DROP, [(PBS_TRACK, "Metal4"), (pbs_y, "Metal1")])
     gate_contact(sheet, source.centre(1), pbs_y)
     riser(out_x, OUT_BUS, OUT_TRACK, [(OUT_BUS, "Metal2"), (OUT_TRACK, "Metal4")])
-    riser(1.5, RAIL / 2, 33.5, [(RAIL / 2, "Metal2")])
+    riser(1.5, RAIL / 2, 33.5, [(RAIL / 2, "Metal2"), (SHIELD_TRACK, "Metal4")])
     riser(70.0, M_TRACK, DROP, [(M_TRACK, "Metal4")])
     riser(140.0, OUT_TRACK, 33.0, [(OUT_TRACK, "Metal4")])
 
