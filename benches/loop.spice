@@ -25,7 +25,7 @@ XCin7 X d cap_cmim w=18.2u l=18.2u
 XCin8 X d cap_cmim w=18.2u l=18.2u
 XCf X y cap_cmim w=18.2u l=18.2u
 XCg X y cap_cmim w=5.29u l=5.29u
-XCfix X VSS cap_cmim w=5.21u l=5.21u
+XCfix X VSS cap_cmim w=3.45u l=3.45u
 XCtrim X VCM cap_cmim w=5.7u l=5.7u
 
 * Switches, gates held through 1 kOhm

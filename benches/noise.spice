@@ -16,7 +16,7 @@ XCin7 X D cap_cmim w=18.2u l=18.2u
 XCin8 X D cap_cmim w=18.2u l=18.2u
 XCf X Y cap_cmim w=18.2u l=18.2u
 XCg X Y cap_cmim w=5.29u l=5.29u
-XCfix X BOT cap_cmim w=5.21u l=5.21u
+XCfix X BOT cap_cmim w=3.45u l=3.45u
 XCtrim X BOT cap_cmim w=5.7u l=5.7u
 
 Xsrst X grst1 OUT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -78,7 +78,7 @@ Rin in 0 1k noisy=0
 * (Cfix + trim bridge)/(Cf + Cg), whose bottom plates sit at VCM in reset.
 Vwx wx 0 dc 8.9
 Vwd wd 0 dc 7.5
-.param kb = 0.168
+.param kb = 0.125
 
 * Every configuration comes twice or three times: once with the diode and the
 * VCM pin quiet, and once with each of them real. The post subtracts the quiet

@@ -38,15 +38,85 @@ Xload2 vout2 0 cap_cmim w=31.6u l=31.6u
 
 * Copies of Cfix, Cf and Cg (keep equal to spice/core.spice) to take out the designed step
 Vcfix nfix 0 DC 0 AC 1
-Xcfix nfix 0 cap_cmim w=5.21u l=5.21u
+Xcfix nfix 0 cap_cmim w=3.45u l=3.45u
 Vcf nf 0 DC 0 AC 1
 Xcf nf 0 cap_cmim w=18.2u l=18.2u
 Xcg nf 0 cap_cmim w=5.29u l=5.29u
 
+* Copy of the trim's capacitors (keep equal to spice/trim.spice). At code 0 the sign
+* bit's 32 units step from VCM to VSS with Cfix, so their step is designed too.
+Vtrim ntrim 0 DC 0 AC 1
+Vxb nxb 0 DC 0 AC 0
+Xcs1 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs2 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs3 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs4 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs5 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs6 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs7 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs8 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs9 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs10 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs11 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs12 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs13 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs14 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs15 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs16 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs17 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs18 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs19 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs20 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs21 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs22 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs23 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs24 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs25 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs26 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs27 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs28 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs29 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs30 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs31 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcs32 nt ntrim cap_cmim w=1.77u l=1.77u
+Xcr1 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr2 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr3 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr4 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr5 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr6 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr7 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr8 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr9 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr10 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr11 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr12 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr13 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr14 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr15 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr16 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr17 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr18 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr19 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr20 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr21 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr22 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr23 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr24 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr25 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr26 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr27 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr28 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr29 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr30 nt 0 cap_cmim w=1.77u l=1.77u
+Xcr31 nt 0 cap_cmim w=1.77u l=1.77u
+Xcb nxb nt cap_cmim w=6.0u l=6.0u
+Cwt nt 0 10f
+
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
-let ratio = mag(i(vcfix)) / mag(i(vcf))
+let ratio = (mag(i(vcfix)) + mag(i(vxb))) / mag(i(vcf))
 save v(vout1) v(vout2) v(vcm1) v(vcm2)
 tran 5n 22.1u
 

@@ -25,12 +25,14 @@ Raza aza0 aza 100
 Razb azb azb0 100
 Xsaz aza gon azb 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Trim reset, T to VCM
+* Trim reset, T to VCM through three devices in series
 Vtra tra0 node 2.5m
 Vtrb node trb0 2.5m
 Rtra tra0 tra 100
 Rtrb trb trb0 100
-Xstrim tra gon trb 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xstrim1 tra gon trm1 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xstrim2 trm1 gon trm2 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xstrim3 trm2 gon trb 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * S_fb, Y to VOUT, PMOS well at VDD
 Vfba fba0 node 2.5m

@@ -17,11 +17,12 @@ XCf X Y cap_cmim w=18.2u l=18.2u
 XCg X Y cap_cmim w=5.29u l=5.29u
 
 * Fixed step
-* Cfix (41.6 fF) steps its bottom plate from VCM to VSS at the amplify edge, +23.0 mV at VOUT,
-* the intercept of the same fit. The plate returns through Y rather than from VCM: it
-* follows the op-amp output while S_fb is still closed and reaches VCM with Y, so its
-* 12 fC is not drawn from the VCM pin at the reset edge.
-XCfix X BFIX cap_cmim w=5.21u l=5.21u
+* Cfix (18.4 fF) steps its bottom plate from VCM to VSS at the amplify edge, and with the
+* trim's 32 units that step at code 0 it makes +23.0 mV at VOUT, the intercept of the same
+* fit. The plate returns through Y rather than from VCM: it follows the op-amp output while
+* S_fb is still closed and reaches VCM with Y, so its charge is not drawn from the VCM pin
+* at the reset edge. The trim's plates do the same.
+XCfix X BFIX cap_cmim w=3.45u l=3.45u
 Xfixh BFIX STEPB Y VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xfixl BFIX STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -37,8 +38,8 @@ Xsfbp Y GFBB VOUT VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=
 * Op-amp, reset Miller capacitor in from the reset edge until S_rst and S_az have opened
 Xamp VDD VSS PB VCM X VOUT STEPB opamp
 
-* Trim on X, T held at VCM with S_rst
-Xtrim VDD VSS VCM X STEP GRST T5 T4 T3 T2 T1 T0 trim
+* Trim on X, T held at VCM with S_rst, plates resting on Y
+Xtrim VDD VSS VCM Y X STEP STEPB GRST T5 T4 T3 T2 T1 T0 trim
 
 * Drivers
 * S_rst's gate falls at about 10 V/us, the slow regime of the charge-injection

@@ -26,11 +26,16 @@ COPIES = [
     ("Xcfix", "pedestal.spice", "core.spice", "XCfix"),
     ("Xcf", "pedestal.spice", "core.spice", "XCf"),
     ("Xcg", "pedestal.spice", "core.spice", "XCg"),
+    ("Xcs1", "pedestal.spice", "trim.spice", "XC5_1"),
+    ("Xcr31", "pedestal.spice", "trim.spice", "XC4_16"),
+    ("Xcb", "pedestal.spice", "trim.spice", "XCb"),
     ("Xsrst", "switch.spice", "core.spice", "Xsrst"),
     ("Xsaz", "switch.spice", "core.spice", "Xsaz"),
     ("Xsfbn", "switch.spice", "core.spice", "Xsfbn"),
     ("Xsfbp", "switch.spice", "core.spice", "Xsfbp"),
-    ("Xstrim", "switch.spice", "trim.spice", "XSt"),
+    ("Xstrim1", "switch.spice", "trim.spice", "XSt1"),
+    ("Xstrim2", "switch.spice", "trim.spice", "XSt2"),
+    ("Xstrim3", "switch.spice", "trim.spice", "XSt3"),
 ]
 
 MODELS = ("cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos")
