@@ -7,7 +7,7 @@ PITCH = 24.0
 GAP = PITCH - UNIT
 MARGIN = 0.6  # Metal5 bottom plate beyond the MIM
 CG = 5.29
-CFIX = 5.21
+CFIX = 3.45
 
 
 def draw(layout):

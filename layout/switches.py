@@ -3,6 +3,8 @@
 from layout.kit import Mos, Sheet, hline, via, vline, well_tie
 
 TRACK = 0.3
+CG = 5.29
+CFIX = 3.45
 GATE_LINE = 0.2
 
 # Channel-side tracks above the devices, gate tracks below; X sits on its own at the top,
@@ -52,8 +54,8 @@ def draw(layout):
         hline(sheet, "Metal2", west, east, y, TRACK)
 
     # Cg (X to Y) and Cfix (X to BFIX) above the tracks
-    cg = sheet.pcell("cmim", w="5.29u", l="5.29u")
-    cfix = sheet.pcell("cmim", w="5.21u", l="5.21u")
+    cg = sheet.pcell("cmim", w=f"{CG}u", l=f"{CG}u")
+    cfix = sheet.pcell("cmim", w=f"{CFIX}u", l=f"{CFIX}u")
     base = 11.6
     sheet.place(cg, 0.0, base)
     sheet.place(cfix, 9.0, base)
@@ -63,7 +65,7 @@ def draw(layout):
     via(sheet, "Metal2", "Metal5", 11.6, TRACKS["BFIX"], columns=2)
     via(sheet, "Metal2", "TopMetal1", 6.8, TRACKS["X"])
     sheet.box("TopMetal1", 5.98, TRACKS["X"] - 0.82, 7.62, base + 0.2)
-    sheet.box("TopMetal1", 0.0, base, 9.0 + 5.21, base + 5.21)
+    sheet.box("TopMetal1", 0.0, base, 9.0 + CFIX, base + CFIX)
 
     ports = {net: ("Metal2", west, y - TRACK / 2, west + 0.6, y + TRACK / 2)
              for net, y in {**TRACKS, **GATES}.items()}

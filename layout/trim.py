@@ -113,31 +113,40 @@ def capacitors(layout):
 BASE = 39.6
 NROW = BASE + 1.4
 FIRST = NROW + 1.3
-PROW = FIRST + 4.1
+PROW = FIRST + 5.1
 VDD_RAIL = (PROW + 1.0, PROW + 2.2)
 TOP = VDD_RAIL[1] + 0.3
-BIT_TRACKS = ["STEP", "T", "N", "SB", "S", "B", "VCM"]
-RESET_TRACKS = ["STEP", "TRST", "TOP", None, None, None, "VCM"]
+BIT_TRACKS = ["STEP", "STEPB", "T", "N", "SB", "S", "B", "Y", "VCM"]
+RESET_TRACKS = ["STEP", "STEPB", "TRST", "TOP", "TA", "TB", None, "Y", "VCM"]
+THROUGH = ("STEP", "STEPB", "Y", "VCM")
 
 
 def bit(layout, sign):
-    """One bit: the NAND of STEP and Tk, its inverter, and the plate switches H and L.
+    """One bit: its select gate, an inverter, and the plate switches H (to Y) and L (to VSS).
 
-    Returns the cell, its width, and where Tk leaves and the bit line lands."""
+    A low bit selects with the NAND of STEPB and Tk, the sign bit with the NOR of STEP and
+    T5, since its plate steps when T5 is clear. Returns the cell, its width, and where Tk
+    leaves and the bit line lands."""
     sheet = Sheet(layout, "trim_sign" if sign else "trim_bit")
     channel = Channel(sheet, FIRST, BIT_TRACKS)
-    # The sign bit's plate rests at VSS, so its switches take the other phases
-    high, low = ("S", "SB") if sign else ("SB", "S")
     nmos = Row(sheet, "nmos", NROW, BASE + 0.8, "VSS")
-    nmos.add(0.3, 0.13, ["VSS", "N"], "T")
-    nmos.add(0.3, 0.13, ["N", "SB"], "STEP")
-    nmos.add(0.3, 0.13, ["VSS", "S"], "SB")
-    nmos.add(0.3, 0.13, ["VSS", "B"], low)
-    nmos.add(0.3, 0.13, ["B", "VCM"], high)
     pmos = Row(sheet, "pmos", PROW, VDD_RAIL[0], "VDD")
-    pmos.add(0.5, 0.13, ["VDD", "SB"], "STEP")
-    pmos.add(0.5, 0.13, ["SB", "VDD"], "T")
-    pmos.add(0.5, 0.13, ["VDD", "S"], "SB")
+    if sign:
+        nmos.add(0.3, 0.13, ["VSS", "S"], "T")
+        nmos.add(0.3, 0.13, ["S", "VSS"], "STEP")
+        nmos.add(0.3, 0.13, ["VSS", "SB"], "S")
+        pmos.add(0.5, 0.13, ["VDD", "N"], "STEP")
+        pmos.add(0.5, 0.13, ["N", "S"], "T")
+        pmos.add(0.5, 0.13, ["VDD", "SB"], "S")
+    else:
+        nmos.add(0.3, 0.13, ["VSS", "N"], "T")
+        nmos.add(0.3, 0.13, ["N", "SB"], "STEPB")
+        nmos.add(0.3, 0.13, ["VSS", "S"], "SB")
+        pmos.add(0.5, 0.13, ["VDD", "SB"], "STEPB")
+        pmos.add(0.5, 0.13, ["SB", "VDD"], "T")
+        pmos.add(0.5, 0.13, ["VDD", "S"], "SB")
+    nmos.add(0.3, 0.13, ["VSS", "B"], "SB")
+    nmos.add(0.3, 0.13, ["B", "Y"], "S")
     channel.take(nmos)
     channel.take(pmos)
 
@@ -150,7 +159,7 @@ def bit(layout, sign):
     land(sheet, bx, channel.track["B"])
     channel.extend("B", bx)
     width = max(nmos.end, bx + 0.3) + 0.5
-    for net in ("STEP", "VCM"):
+    for net in THROUGH:
         channel.extend(net, 0.145)
         channel.extend(net, width - 0.145)
     channel.draw()
@@ -186,19 +195,21 @@ def draw(layout):
         sheet.box("Metal4", x + bx - 0.15, level - 0.15, x + bx + 0.15, by)
         ports[f"T{k}"] = ("Metal3", x + tx - 0.1, TOP - 0.5, x + tx + 0.1, TOP)
 
-    # T reset switch east of bit 0. T rises between the ring and the bridge and runs east well
+    # T reset switches, three in series, east of bit 0. T rises between the ring and the bridge and runs east well
     # below bit 0's jog, since every fF between T and a bit line adds to that bit's weight.
     x = start + 6 * width
     channel = Channel(sheet, FIRST, RESET_TRACKS)
     nmos = Row(sheet, "nmos", NROW, BASE + 0.8, "VSS", x=x)
-    nmos.add(0.3, 0.13, ["VCM", "TOP"], "TRST")
+    nmos.add(0.3, 0.13, ["VCM", "TB"], "TRST")
+    nmos.add(0.3, 0.13, ["TB", "TA"], "TRST")
+    nmos.add(0.3, 0.13, ["TA", "TOP"], "TRST")
     channel.take(nmos)
     tx, ty = nmos.end + 1.0, channel.track["TOP"]
     land(sheet, tx, ty)
     channel.extend("TOP", tx)
     east = tx + 1.0
-    channel.extend("STEP", x + 0.145)
-    channel.extend("VCM", x + 0.145)
+    for net in THROUGH:
+        channel.extend(net, x + 0.145)
     channel.extend("VCM", east - 0.145)
     channel.extend("TRST", east - 0.145)
     channel.draw()
@@ -218,7 +229,7 @@ def draw(layout):
     sheet.box("NWell", west, PROW - 0.75, east, TOP)
     ports["VSS"] = ("Metal1", west, BASE, west + 0.5, BASE + 0.8)
     ports["VDD"] = ("Metal1", west, VDD_RAIL[0], west + 0.5, VDD_RAIL[1])
-    for net in ("STEP", "VCM"):
+    for net in THROUGH:
         y = channel.track[net]
         ports[net] = ("Metal2", west, y - 0.1, west + 0.5, y + 0.1)
 
