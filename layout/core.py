@@ -20,11 +20,13 @@ OPAMP = (222.0, 21.55)  # INN level with the X track
 # Strap and riser lines between the array and the trim
 VSS_STRAP = (119.8, 122.6)
 VDD_STRAP = (123.6, 126.0)
+STEPB_RISE = 128.4
 STEP_RISE = 129.0
+Y_TAP = 129.7  # the trim's plates return to Y, taken up to the array's Y exit on Metal4
 VCM_RISE = 130.4
 X_DROP = 145.0
 Y_RISE = 143.0
-GRST_DROP = 208.0
+GRST_DROP = 210.0  # east of the trim's reset devices
 
 
 def moved(ports, x, y, mirror=False):
@@ -103,7 +105,7 @@ def draw(layout):
         via(top, "Metal1", "Metal5", middle, (y1 + y2) / 2)
         labels[net] = ("Metal5", strap[0], bottom, strap[1], bottom + 2.0)
 
-    # Trim's STEP and VCM up the risers to their tracks; STEP crosses the X exit on Metal4
+    # Trim's STEP, STEPB, Y and VCM up the risers to their tracks; STEP crosses the X exit on Metal4
     _, x1, y1, x2, y2 = tr["STEP"]
     top.box("Metal2", STEP_RISE - 0.15, y1, x2, y2)
     via(top, "Metal2", "Metal3", STEP_RISE, (y1 + y2) / 2)
@@ -112,6 +114,21 @@ def draw(layout):
     vline(top, "Metal4", STEP_RISE, track["Y"] + 2.0, track["STEP"], 0.3)
     via(top, "Metal2", "Metal4", STEP_RISE, track["STEP"])
     hline(top, "Metal2", STEP_RISE - 0.15, west_end, track["STEP"], 0.3)
+    # STEPB beside STEP, one column west, up to its own track
+    _, x1, y1, x2, y2 = tr["STEPB"]
+    top.box("Metal2", STEPB_RISE - 0.15, y1, x2, y2)
+    via(top, "Metal2", "Metal3", STEPB_RISE, (y1 + y2) / 2)
+    vline(top, "Metal3", STEPB_RISE, (y1 + y2) / 2, track["Y"] + 2.0, 0.3)
+    via(top, "Metal3", "Metal4", STEPB_RISE, track["Y"] + 2.0)
+    vline(top, "Metal4", STEPB_RISE, track["Y"] + 2.0, track["STEPB"], 0.3)
+    via(top, "Metal2", "Metal4", STEPB_RISE, track["STEPB"])
+    hline(top, "Metal2", STEPB_RISE - 0.15, west_end, track["STEPB"], 0.3)
+    # Y up on Metal3 to the array's Y exit
+    _, x1, y1, x2, y2 = tr["Y"]
+    top.box("Metal2", Y_TAP - 0.15, y1, x2, y2)
+    via(top, "Metal2", "Metal3", Y_TAP, (y1 + y2) / 2)
+    vline(top, "Metal3", Y_TAP, (y1 + y2) / 2, y_exit, 0.3)
+    via(top, "Metal3", "Metal4", Y_TAP, y_exit)
     _, x1, y1, x2, y2 = tr["VCM"]
     top.box("Metal2", VCM_RISE - 0.15, y1, x2, y2)
     via(top, "Metal2", "Metal3", VCM_RISE, (y1 + y2) / 2)
