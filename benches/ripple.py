@@ -64,8 +64,8 @@ end
 
 
 def deck(header, netlist, title, supply):
-    includes = "\n".join(
-        f".include {ROOT / 'spice' / name}" for name in ("core.spice", "macro.spice"))
+    # The core, bias and front end come in the netlist, the core as extracted
+    includes = f".include {ROOT / 'spice' / 'macro.spice'}"
     phases = (ROOT / "benches" / "phases.spice").read_text()
     body = CIRCUIT.format(supply=supply, stop=READ_TIME_US + 0.1, read=READ_TIME_US)
     return "\n".join([title, header, netlist, includes, phases, body])
