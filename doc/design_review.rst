@@ -154,7 +154,31 @@ at conditions that the rows did not reach.
        the middle of the period. Cfix's plate returns through Y. The reset Miller capacitor is in
        from the reset edge, and the new unity-gain configuration was checked for phase margin.
      - ``vcm`` bench (1, 10 and 30 kOhm, third conversion), Icarus reset test of the sequence
-   * - 17
+   * - 15
+    - 20 mV peak on the supply at tt moved the untrimmed error by +3.2 mV at 1 MHz. Private
+      copies of the ripple bench found the path before anything changed: the bias loop's current
+      followed the supply through the Early effect of the 8x pair's drains on PB, and above about
+      0.3 MHz PB was a capacitive divider that left 3.5% of the ripple across every mirror unit's
+      gate. The op-amp's rejection (0.17 mV at 1 MHz) and the mirror unit's Early voltage were
+      minor paths.
+    - serious
+    - A cascode on the bias's 8x side and 2 x 10 pF of cap_cmim from PB to VDD. The 5u/5u
+      mirror unit stays, since a 10u/10u unit doubled D's ripple at 10 MHz. See the note on
+      supply ripple through PB into the diode; the figure is in the results table.
+    - ``ripple`` row on the ``ripple`` bench at tt (0.1, 0.3, 1 MHz at two phases, 3 and
+      10 MHz)
+  * - 16
+    - With one bias a configuration, loaded as in the macro, the sampled noise was 0.5083 mV
+      against 0.5 mV, the diode term 0.2799 mV. A shared bias had carried about 134 unit gates on
+      PB against about 30 in the macro, which narrowed PB's noise.
+    - serious
+    - Every configuration of the noise bench has its own bias with the op-amp, a front end, the
+      three switch drivers and the macro's wire estimates. The PB decoupling of case 15 also
+      narrows PB's noise: 0.491 mV at tt (``signoff sim signoff/oshtrim.toml noise --corner
+      tt``, commit 539215a, schematic). See the note on sampled noise with the macro's own load
+      on the bias.
+    - ``noise`` bench, row at tt
+  * - 17
      - The loop bench lost its operating point at ss and ff, 110 C, 1.08 V, and the open-loop
        gain falls to 48 to 55 dB with the output at 0.90 V there, because the second stage's
        5u/5u source units leave saturation.
@@ -210,3 +234,23 @@ at conditions that the rows did not reach.
        op-amp's output resistance and capacitance and its loop from an AC run of that circuit,
        and follows the gate through threshold into weak inversion.
      - ``sheu`` bench, three rows at every corner
+  * - 23
+    - The start-up bench left NB unloaded, and PB carried only the front end.
+    - minor
+    - The bench brings up three whole macros (1 us and 100 us supply ramps, a 1 us EN pulse),
+      so PB and NB carry the op-amp, the front end, the drivers and the switch gates. The PB
+      decoupling of case 15 slowed start-up to 19.6 us with 30 pF, so the design keeps 20 pF
+      and a weaker 0.3u/4u start-up device: 13.05 us at tt (``signoff sim signoff/oshtrim.toml
+      startup --corner tt``, commit 539215a, schematic bias and front end, extracted core). See
+      the note on start-up slowed by the PB decoupling.
+    - ``startup`` bench at every corner
+  * - 24
+    - OSDI printed "V(i1,c) voltage is greater than specified by vmax" on the bias's rppd
+      segments and the op-amp's Rz.
+    - minor
+    - No change. The kit's rppd card sets no vmax, so the model's default of 9.9e9 V applies,
+      and the model uses vmax for this warning only. All 1274 warnings counted came during
+      operating-point iterations, none in a transient, AC or noise analysis. See the note on
+      rppd warnings past vmax.
+    - the headroom, settle, pedestal, startup, noise and ripple benches at tt, slow and fast,
+      whose logs were searched for the warning

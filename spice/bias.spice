@@ -57,10 +57,13 @@ XMn3 NB NB VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * comes up and cuts it off. Mstart is weak, so that PB, with its decoupling,
 * stops short of its final level rather than far past it. The 1u/1u device it
 * replaced drove the current to five times its final value at slow, and the
-* loop then took 17 us to come back through its decoupling.
+* loop then took 17 us to come back through its decoupling. Msense is a quarter
+* of an NB sink (0.5u/2u, about 0.25 uA), so Mstart lets go nearer the final
+* current and the loop has less of the 30 pF to charge on its own; at fast that
+* took start-up from 23.9 to 18.3 us. It still sinks twice the pull-up's most.
 XMpu1 PU ENB VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpu2 S ENB PU VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMsense S NB VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsense S NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMstart PB S VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMsoff S ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -69,15 +72,17 @@ XMoffp PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMoffg NG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoffb NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* PB decoupling to VDD, 20 pF
+* PB decoupling to VDD, 30 pF
 * Every PB unit copies its Vsg, so PB must follow VDD. About 0.17 pF of
 * overlap, junction and wire capacitance ties it to fixed nodes instead, and
 * against the units' own gate capacitance alone that left 0.5 mV of Vsg ripple
 * for 20 mV on the supply above 300 kHz, which the diode and the held output
-* follow. The loop must charge this capacitance at start-up, so it is no larger
-* than the ripple needs. It also narrows PB's noise, which moves every unit at once.
-XCpb1 PB VDD cap_cmim w=81.6u l=81.6u
-XCpb2 PB VDD cap_cmim w=81.6u l=81.6u
+* follow. At 0.1 MHz the loop's own bandwidth, gm over this capacitance, sets
+* the ripple: 20 pF left 0.764 mV at the output with the drawn core, 30 pF
+* 0.644 mV. The loop must charge it at start-up, so it is no larger than that
+* needs. It also narrows PB's noise, which moves every unit at once.
+XCpb1 PB VDD cap_cmim w=100u l=100u
+XCpb2 PB VDD cap_cmim w=100u l=100u
 
 * Wire estimates
 CwPB PB VSS 20f

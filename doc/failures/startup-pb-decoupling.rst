@@ -25,3 +25,11 @@ of 20 us is met at every corner, but the plan's 10 us is not at tt and fast.
 
 A quarter-size Msense (0.5u/2u), which lets go later, gave 12.1 us at fast but 14.4 us at slow
 with a 57% overshoot in the private deck, so it was not kept.
+
+With the drawn core merged, the supply ripple row needed 30 pF on PB (see the note on supply
+ripple), and start-up at fast went to 23.9 us (``signoff sim signoff/oshtrim.toml startup
+--corner fast``, scratch copy of commit 539215a, schematic bias, extracted core). The loop then
+charged most of the capacitance on its own current. Msense went to a quarter of an NB sink
+(0.5u/2u), so that Mstart lets go nearer the final current: 11.4 us at tt, 16.5 us at slow and
+18.3 us at fast, each the same bench on the same copy. The 20 us limit is met at every corner,
+and the plan's 10 us at none. With 24 pF and the full Msense, fast took 19.77 us.

@@ -74,3 +74,29 @@ What remains at 3 and 10 MHz is that drain-to-well capacitance of the eight unit
 25 fF against Cin's 4 pF, and the AC run puts about 0.12 mV on D at 8x for 20 mV at 10 MHz. No
 PB decoupling reaches it. The bench reads 0.1 mV or so there, because S_rst's slow fall averages
 the ripple over tens of ns.
+
+On the drawn core
+-----------------
+
+Once the core was drawn and the benches took its extraction, with the trim change and the
+op-amp's 23-unit tail merged, the kept design missed the row (``signoff sim signoff/oshtrim.toml
+ripple --corner tt`` on commit 539215a, extracted core):
+
+========== ========= ========= ======== =========== ======== =========
+case       0.1 MHz   0.3 MHz   1 MHz    1 MHz, 90   3 MHz    10 MHz
+========== ========= ========= ======== =========== ======== =========
+move (mV)  -0.764    +0.505    +0.142   -0.415      +0.281   +0.497
+========== ========= ========= ======== =========== ======== =========
+
+Attempts on the same bench, each a scratch copy of that commit:
+
+4. 2 x 12 pF: 0.711 mV, met by 1%, with start-up at fast 19.77 us against 20 us.
+5. 2 x 15 pF: 0.644 mV (-0.644, +0.443, +0.066, -0.469, +0.242, +0.461 mV), but start-up at
+   fast took 23.9 us.
+6. 2 x 15 pF with a quarter-size Msense in the start-up (see the note on start-up slowed by the
+   PB decoupling): the same 0.644 mV, and start-up 11.4, 16.5 and 18.3 us at tt, slow and fast.
+
+The design keeps the sixth. At 0.1 MHz the bias loop's own bandwidth, about gm over the PB
+capacitance, is close to the ripple frequency, so the move there falls roughly as that
+capacitance grows. What is left at 3 and 10 MHz is the units' drain-to-well capacitance, as
+before.

@@ -22,3 +22,7 @@ draw depends on the code. Two other ways out remain. The sign could move onto th
 bits fall for positive codes, clear bits and one extra unit rise for negative codes), which cuts
 the worst kick to about 15 fC and halves the array but changes the bridge capacitor. A smaller
 VCM decoupling capacitor or a lower VCM source resistance shortens the recovery.
+
+The trim was later changed along the lines of the first of these, in a form that draws no charge
+from VCM at the amplify edge. Every plate that steps now falls from Y, and the sign group steps
+at code 0 (see the note on settling at slow with negative trim codes).
