@@ -182,12 +182,12 @@ def draw(layout):
     via(sheet, "Metal1", "Metal2", 16.5, TAIL_BUS)
     sheet.box("NWell", 3.69, PMOS_Y - 0.31, 17.3, PMOS_Y + 10.31)
 
-    # Tail row: dummy, the cascode bias unit XMbp, 23 tail units, dummy, all on PB
-    tail_nets = ["VC", "VC", "VDD"] + ["TAIL", "VDD"] * 11 + ["TAIL", "TAIL"]
+    # Tail row: dummy, the cascode bias unit XMbp, 21 tail units, dummy, all on PB
+    tail_nets = ["VC", "VC", "VDD"] + ["TAIL", "VDD"] * 10 + ["TAIL", "TAIL"]
     tail = Row(sheet, "pmos", 5.0, 5.0, tail_nets, 21.5, PMOS_Y)
-    pb_y = tail.bar(range(1, 25), "bottom")
+    pb_y = tail.bar(range(1, 23), "bottom")
     tail.dummy(0, "top", 0)
-    tail.dummy(25, "top", 26)
+    tail.dummy(23, "top", 24)
     for strip in tail.strips("VDD"):
         tail.extend(strip, PMOS_Y + 6.1)
     tail.tap("TAIL", TAIL_BUS)
@@ -196,7 +196,7 @@ def draw(layout):
     hline(sheet, "Metal2", tail.x[0] - 0.2, tail.x[1] + 0.2, VC_BUS, BUS)
 
     # Park switch XMpk between the rows, gate below
-    park = Row(sheet, "pmos", 0.5, 0.13, ["MX", "OUT"], tail.x[-1] + 1.43, PMOS_Y)
+    park = Row(sheet, "pmos", 0.5, 0.13, ["MX", "OUT"], 152.2, PMOS_Y)
     rstc_y = park.bar([0], "bottom", reach=(0.5, 0.0))
     park_gate = park.poly[0][0] - 0.35
     gate_contact(sheet, park_gate, rstc_y)
@@ -206,7 +206,7 @@ def draw(layout):
 
     # Source row: dummy, 14 second-stage units, the diode XMd, dummy, all on PBS
     source_nets = ["VDD", "VDD"] + ["OUT", "VDD"] * 7 + ["PBS", "PBS"]
-    source = Row(sheet, "pmos", 5.0, 5.0, source_nets, park.x[1] + 2.14, PMOS_Y)
+    source = Row(sheet, "pmos", 5.0, 5.0, source_nets, 155.0, PMOS_Y)
     pbs_y = source.bar(range(1, 17), "bottom", reach=(0.0, 0.5))
     source.dummy(0, "top", 0)
     for strip in source.strips("VDD"):
@@ -218,8 +218,8 @@ def draw(layout):
     hline(sheet, "Metal2", park.x[1] - 0.2, source.x[-3] + 0.2, OUT_BUS, BUS)
 
     # VDD well, its tie along the top of both rows, and the VDD bus over it
-    well_tie(sheet, 21.5, PMOS_Y + 6.0, source.x[-1] + 0.19, PMOS_Y + 7.0)
-    sheet.box("NWell", 20.9, PMOS_Y - 0.31, source.x[-1] + 0.79, PMOS_Y + 7.5)
+    well_tie(sheet, 21.5, PMOS_Y + 6.0, 246.8, PMOS_Y + 7.0)
+    sheet.box("NWell", 20.9, PMOS_Y - 0.31, 247.4, PMOS_Y + 7.5)
     hline(sheet, "Metal2", 20.0, EAST, PMOS_Y + 6.5, 1.0)
     for k in range(45):
         via(sheet, "Metal1", "Metal2", 22.0 + 5.0 * k, PMOS_Y + 6.5)

@@ -1,11 +1,10 @@
 * Two-stage Miller op-amp with a PMOS input pair and a reset Miller capacitor
 .subckt opamp VDD VSS PB INP INN OUT RSTC
 
-* Tail, 23 PB units (23 uA at 30 C)
+* Tail, 21 PB units (21 uA at 30 C)
 * The pair's gm sets how fast X returns to VCM after the diode steps. With the
 * smaller pair below it takes three more units than before to settle at slow and
-* -20 C within the same time. Two more keep the held output's tail within limits at
-* ss, 110 C and 1.08 V, where the diode's own settling leaves the loop little time.
+* -20 C within the same time.
 XMt1 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt2 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt3 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -27,8 +26,6 @@ XMt18 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt19 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt20 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMt21 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMt22 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMt23 TAIL PB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Input pair, six 10 um fingers a side, 0.4 um long, wells on TAIL
 * INN is node X, which floats through amplify and hold. The lv oxide tunnels from
