@@ -139,9 +139,12 @@ at conditions that the rows did not reach.
        after the amplify edge and HOLD's fall at fast.
      - serious
      - Six 10u/0.4u fingers a side with their wells on TAIL, 21 tail units and 20u/4u mirror
-       loads. The move is now -0.18 mV at fast and 0.23 mV at ss, 110 C and 1.08 V. The pair
+       loads. On the extracted core, after the trim change for the settling codes, the move is
+       0.006 mV at slow, -0.060 mV at tt, -0.146 mV at fast and 0.095 mV at ss, 110 C and 1.08 V
+       (``signoff sim signoff/oshtrim.toml settle``, commits 539215a and 75c4473). The pair
        cannot shrink further, because its flicker and thermal noise push the sampled noise over
-       0.5 mV.
+       0.5 mV. A 23-unit tail, tried for the ss crossing, drew 50.99 uA at tt against the 50 uA
+       supply row and was taken out again.
      - ``hold_drift`` row on the ``settle`` bench at every corner, crossings run by hand
    * - 14
      - At the reset edge S_az pulled Y from VOUT down to VCM and returned about 0.25 pC to the VCM
@@ -155,30 +158,32 @@ at conditions that the rows did not reach.
        from the reset edge, and the new unity-gain configuration was checked for phase margin.
      - ``vcm`` bench (1, 10 and 30 kOhm, third conversion), Icarus reset test of the sequence
    * - 15
-    - 20 mV peak on the supply at tt moved the untrimmed error by +3.2 mV at 1 MHz. Private
-      copies of the ripple bench found the path before anything changed: the bias loop's current
-      followed the supply through the Early effect of the 8x pair's drains on PB, and above about
-      0.3 MHz PB was a capacitive divider that left 3.5% of the ripple across every mirror unit's
-      gate. The op-amp's rejection (0.17 mV at 1 MHz) and the mirror unit's Early voltage were
-      minor paths.
-    - serious
-    - A cascode on the bias's 8x side and 2 x 10 pF of cap_cmim from PB to VDD. The 5u/5u
-      mirror unit stays, since a 10u/10u unit doubled D's ripple at 10 MHz. See the note on
-      supply ripple through PB into the diode; the figure is in the results table.
-    - ``ripple`` row on the ``ripple`` bench at tt (0.1, 0.3, 1 MHz at two phases, 3 and
-      10 MHz)
-  * - 16
-    - With one bias a configuration, loaded as in the macro, the sampled noise was 0.5083 mV
-      against 0.5 mV, the diode term 0.2799 mV. A shared bias had carried about 134 unit gates on
-      PB against about 30 in the macro, which narrowed PB's noise.
-    - serious
-    - Every configuration of the noise bench has its own bias with the op-amp, a front end, the
-      three switch drivers and the macro's wire estimates. The PB decoupling of case 15 also
-      narrows PB's noise: 0.491 mV at tt (``signoff sim signoff/oshtrim.toml noise --corner
-      tt``, commit 539215a, schematic). See the note on sampled noise with the macro's own load
-      on the bias.
-    - ``noise`` bench, row at tt
-  * - 17
+     - 20 mV peak on the supply at tt moved the untrimmed error by +3.2 mV at 1 MHz. Private
+       copies of the ripple bench found the path before anything changed: the bias loop's current
+       followed the supply through the Early effect of the 8x pair's drains on PB, and above about
+       0.3 MHz PB was a capacitive divider that left 3.5% of the ripple across every mirror unit's
+       gate. The op-amp's rejection (0.17 mV at 1 MHz) and the mirror unit's Early voltage were
+       minor paths.
+     - serious
+     - A cascode on the bias's 8x side and 2 x 15 pF of cap_cmim from PB to VDD, with a
+       quarter-size start-up sense device so that start-up stays within 20 us: 0.644 mV worst, at
+       0.1 MHz (``signoff sim signoff/oshtrim.toml ripple --corner tt``, scratch copy of commit
+       539215a with that bias, extracted core). The 5u/5u mirror unit stays, since a 10u/10u unit
+       doubled D's ripple at 10 MHz. See the note on supply ripple through PB into the diode.
+     - ``ripple`` row on the ``ripple`` bench at tt (0.1, 0.3, 1 MHz at two phases, 3 and
+       10 MHz)
+   * - 16
+     - With one bias a configuration, loaded as in the macro, the sampled noise was 0.5083 mV
+       against 0.5 mV, the diode term 0.2799 mV. A shared bias had carried about 134 unit gates on
+       PB against about 30 in the macro, which narrowed PB's noise.
+     - serious
+     - Every configuration of the noise bench has its own bias with the op-amp, a front end, the
+       three switch drivers and the macro's wire estimates. The PB decoupling of case 15 also
+       narrows PB's noise: 0.4909 mV at tt with 30 pF (``signoff sim signoff/oshtrim.toml noise
+       --corner tt``, commit 75c4473, schematic). See the note on sampled noise with the macro's own load
+       on the bias.
+     - ``noise`` bench, row at tt
+   * - 17
      - The loop bench lost its operating point at ss and ff, 110 C, 1.08 V, and the open-loop
        gain falls to 48 to 55 dB with the output at 0.90 V there, because the second stage's
        5u/5u source units leave saturation.
@@ -197,7 +202,11 @@ at conditions that the rows did not reach.
      - moderate
      - T is reset with S_rst's gate. The plates move only once S_rst's and S_az's gates are below
        half supply. A closed S_az stays closed until S_rst's gate is near an NMOS threshold, about
-       0.4 V at every corner, and S_fb closes only after both.
+       0.4 V at every corner, and S_fb closes only after both. Later, for the settling row at
+       negative codes, the trim's stepping plates rest on Y and only fall, and T is reset through
+       three devices in series (see the note on settling at slow with negative trim codes). The
+       30-sample run at slow, extracted core, gives 0.3988 to 0.4010 mV a code at -32 and 0.3994
+       to 0.4015 mV at +31 (commit 539215a).
      - ``step`` bench, 30 fixed-seed mismatch samples at slow, codes -32 and +31 against code 0
    * - 19
      - RST_N or EN low during HOLD cleared the logic in one step: HOLD fell, S_rst closed, S_fb
@@ -234,23 +243,24 @@ at conditions that the rows did not reach.
        op-amp's output resistance and capacitance and its loop from an AC run of that circuit,
        and follows the gate through threshold into weak inversion.
      - ``sheu`` bench, three rows at every corner
-  * - 23
-    - The start-up bench left NB unloaded, and PB carried only the front end.
-    - minor
-    - The bench brings up three whole macros (1 us and 100 us supply ramps, a 1 us EN pulse),
-      so PB and NB carry the op-amp, the front end, the drivers and the switch gates. The PB
-      decoupling of case 15 slowed start-up to 19.6 us with 30 pF, so the design keeps 20 pF
-      and a weaker 0.3u/4u start-up device: 13.05 us at tt (``signoff sim signoff/oshtrim.toml
-      startup --corner tt``, commit 539215a, schematic bias and front end, extracted core). See
-      the note on start-up slowed by the PB decoupling.
-    - ``startup`` bench at every corner
-  * - 24
-    - OSDI printed "V(i1,c) voltage is greater than specified by vmax" on the bias's rppd
-      segments and the op-amp's Rz.
-    - minor
-    - No change. The kit's rppd card sets no vmax, so the model's default of 9.9e9 V applies,
-      and the model uses vmax for this warning only. All 1274 warnings counted came during
-      operating-point iterations, none in a transient, AC or noise analysis. See the note on
-      rppd warnings past vmax.
-    - the headroom, settle, pedestal, startup, noise and ripple benches at tt, slow and fast,
-      whose logs were searched for the warning
+   * - 23
+     - The start-up bench left NB unloaded, and PB carried only the front end.
+     - minor
+     - The bench brings up three whole macros (1 us and 100 us supply ramps, a 1 us EN pulse),
+       so PB and NB carry the op-amp, the front end, the drivers and the switch gates. The PB
+       decoupling of case 15 slowed start-up, so the start-up device is a weaker 0.3u/4u and its
+       sense device a quarter of an NB sink: 11.4, 16.5 and 18.3 us at tt, slow and fast with
+       30 pF (``signoff sim signoff/oshtrim.toml startup``, scratch copy of commit 539215a with
+       that bias, schematic bias and front end, extracted core). See the note on start-up slowed
+       by the PB decoupling.
+     - ``startup`` bench at every corner
+   * - 24
+     - OSDI printed "V(i1,c) voltage is greater than specified by vmax" on the bias's rppd
+       segments and the op-amp's Rz.
+     - minor
+     - No change. The kit's rppd card sets no vmax, so the model's default of 9.9e9 V applies,
+       and the model uses vmax for this warning only. All 1274 warnings counted came during
+       operating-point iterations, none in a transient, AC or noise analysis. See the note on
+       rppd warnings past vmax.
+     - the headroom, settle, pedestal, startup, noise and ripple benches at tt, slow and fast,
+       whose logs were searched for the warning

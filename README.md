@@ -116,6 +116,10 @@ make chain    # builds the phase logic, runs the whole chain at tt, prints held_
 make test     # builds the phase logic, runs the Icarus reset test and the Python tests
 ```
 
+`make gds` draws the core into build/gds/core.gds (never committed), `make rules` runs our own
+LU.b and wide-metal spacing script on it, and `make crossings` runs each block's short benches at
+the corner crossings outside CI (see doc/crossings.rst).
+
 `.ci/run` installs the packages, runs `make check` (the tests, then `signoff run` on each
 configuration in signoff/) and prints the pending list. One bench at one corner is run with
 `signoff sim signoff/oshtrim.toml BENCH --corner tt`.
@@ -131,11 +135,12 @@ part of the specification not built yet, and is not a sign-off.
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a file: bias, frontend, opamp, driver, trim (the leaf cells), core, macro and the top level oshtrim |
+| spice/ | one subcircuit a file: bias, frontend, opamp, driver, trim, core, macro and the top level oshtrim; bias, frontend and core are the cells that signoff lists |
+| layout/ | the drawn core: a klayout.db script a block (array, switches, drivers, trim, opamp) placed and wired by core.py; rules.py, our own LU.b and wide-metal spacing check; png.py for the picture |
 | rtl/ | phasegen.sv, the phase logic, and its d_cosim shell |
 | tb/ | Icarus reset test of the phase logic |
 | benches/ | ngspice decks and command benches, one for each figure |
 | analysis/ | the charge-injection analysis, the noise integration and the trim-code calculation |
-| tests/ | pytest tests of the analysis; tests/cases holds their inputs |
-| signoff/ | the configuration, its locked limits and the pending list |
-| doc/ | the design review and one note for each design failure, with its cause and fix |
+| tests/ | pytest tests of the analysis, the bench copies and the rule script; tests/cases holds their inputs; tests/faults the planted faults, patches that a fault run applies to a copy |
+| signoff/ | oshtrim.toml (the macro) and core.toml (the drawn core alone), their locked limits, and the pending list |
+| doc/ | the design review, the corner crossings, the core's picture and one note for each design failure, with its cause and fix |
