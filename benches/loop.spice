@@ -83,6 +83,15 @@ Vht ht 0 {vdd}
 Vlt lt 0 0
 Xtop vddt 0 otop lt lt lt lt ht lt xtop_x itop ctop config lift={0.9 - vcm}
 
+* Start every PB one Vsg below the supply and the diodes near their forward voltage
+* With the bias's cascode and 30 pF on PB, tt transistors with wcs passives at 110 C and
+* 1.08 V failed gmin and source stepping and the transient operating point: the HBT's
+* self-heating limiter read NaN on the first iterate and every node went to NaN. The
+* start points only help the solver; every operating point is still solved in full.
+.nodeset v(xreset.pb)={vdd-0.5} v(xamplify.pb)={vdd-0.5} v(xtop.pb)={vdd-0.5}
+.nodeset v(xreset.d)=0.75 v(xamplify.d)=0.7 v(xtop.d)=0.7
+.nodeset v(xreset.xf.r)=0.65 v(xamplify.xf.r)=0.65 v(xtop.xf.r)=0.65
+
 .control
 set num_threads=1
 save v(outr) v(xr) v(gr) v(outa) v(xa) v(ga) v(vcma) v(otop) v(itop) v(ctop)
