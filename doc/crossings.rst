@@ -4,13 +4,19 @@ Corner crossings
 The three corners of the specification put slow transistors with the cold end and fast ones with
 the hot end. The crossings below combine them the other way, and move the passives against the
 transistors. Each block's shortest benches were run once at each, outside CI, by ``make
-crossings`` on commit 8f47887 (the drawn core, before the fixes of review cases 15, 16 and 23 and
-of the crossing misses below). The target writes a scratch copy of the limits with the two passive
-corners added, so the locked limits are untouched.
+crossings`` on commit 75c4473 (the drawn core with the trim change, the bias with 30 pF on PB and
+the 21-unit op-amp tail), split over four scratch copies of that commit with ``CROSS_BENCHES``
+set to a group of benches in each; the chain at the two passive corners ran as the same
+``signoff sim`` command by hand. The loop bench at the two passive corners ran again with the
+start points of commit 0938d99, which let tt with wcs passives at 110 C and 1.08 V find its
+operating point; at the other crossings it converged without them. The target writes a
+scratch copy of the limits with the two passive corners added, so the locked limits are
+untouched. An earlier run on commit 8f47887, before the trim and bias changes, is summarised at
+the end.
 
 The core is simulated from its extraction (Magic, capacitance only), and the bias and front end
-from their schematics. The switch, loop, diode, headroom and start-up benches hold no core and are
-schematic throughout. The Sheu bench runs its own schematic copy of the core with a probe on S_rst.
+from their schematics. The switch, loop, diode and headroom benches hold no core and are schematic
+throughout; the start-up bench holds three whole macros, each with its extracted core. The Sheu bench runs its own schematic copy of the core with a probe on S_rst.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -46,8 +52,8 @@ schematic throughout. The Sheu bench runs its own schematic copy of the core wit
      - 110 C
      - wcs passives, bcs HBT
 
-The bench rows that read ``temp`` and ``vdd`` (the loop's gain at the top of the output window)
-also ran at 110 C and 1.08 V on the two passive corners.
+The loop bench's gain at the top of the output window also ran at 110 C and 1.08 V on the two
+passive corners.
 
 Results
 -------
@@ -63,29 +69,29 @@ Results
      - tt_wcs
      - ff_wcs
    * - start-up, worst case (20 us)
-     - 2.99 us
-     - 6.15 us
-     - 4.43 us
-     - 2.68 us
-     - 4.22 us
+     - 15.06 us
+     - **29.14 us**
+     - **21.50 us**
+     - 9.79 us
+     - **22.47 us**
    * - mirror saturation margin (0 mV)
-     - 393.9 mV
-     - 216.6 mV
-     - 222.7 mV
-     - 301.8 mV
-     - 475.8 mV
+     - 395.6 mV
+     - 210.8 mV
+     - 221.4 mV
+     - 301.0 mV
+     - 480.5 mV
    * - 8 I(1x)/I(8x) at -20 C / 110 C
      - 1.0016 / 1.0015
-     - 1.0033 / 1.0028
+     - 1.0034 / 1.0028
      - 1.0031 / 1.0025
      - 1.0022 / 1.0019
      - 1.0016 / 1.0015
    * - diode gain fit / step
-     - 7.367 / 23.24 mV
-     - 7.371 / 23.00 mV
-     - 7.368 / 23.51 mV
-     - 7.368 / 22.87 mV
-     - 7.373 / 23.18 mV
+     - 7.369 / 23.20 mV
+     - 7.370 / 22.95 mV
+     - 7.368 / 23.47 mV
+     - 7.368 / 22.82 mV
+     - 7.374 / 23.13 mV
    * - S_rst and S_az on-resistance
      - 1.91 kOhm
      - 6.31 kOhm
@@ -99,89 +105,122 @@ Results
      - 0.68 kOhm
      - 0.26 kOhm
    * - phase margin, worse configuration (55 deg)
-     - 77.9 deg
-     - 74.3 deg
-     - 78.2 deg
-     - 77.1 deg
-     - 79.5 deg
+     - 77.4 deg
+     - 75.3 deg
+     - 78.4 deg
+     - 77.2 deg, 76.5 deg at 110 C, 1.08 V
+     - 78.8 deg, 79.6 deg at 110 C, 1.08 V
    * - A0 with VOUT at 0.90 V (74 dB)
      - 82.9 dB
-     - **54.8 dB**
-     - **48.4 dB**
-     - 78.8 dB, **53.8 dB** at 110 C, 1.08 V
-     - 75.9 dB, **50.4 dB** at 110 C, 1.08 V
+     - **54.2 dB**
+     - **48.3 dB**
+     - 78.8 dB, **53.5 dB** at 110 C, 1.08 V
+     - 75.9 dB, **50.5 dB** at 110 C, 1.08 V
    * - hold pedestal (2 mV, stretch 0.5 mV)
-     - 0.359 mV
-     - 0.442 mV
-     - 0.248 mV
-     - 0.441 mV
-     - 0.311 mV
+     - 1.375 mV
+     - 1.174 mV
+     - 1.368 mV
+     - 1.237 mV
+     - 1.443 mV
+   * - pedestal with S_az forced to open first
+     - 0.670 mV
+     - 0.890 mV
+     - -0.959 mV
+     - 0.772 mV
+     - -1.375 mV
    * - settling to 0.25 mV, code 0 (1.5 us)
-     - 0.72 us
-     - **1.55 us**
-     - 0.92 us
-     - 1.39 us
-     - 1.32 us
+     - 0.66 us
+     - 1.37 us
+     - 0.84 us
+     - 1.27 us
+     - 1.31 us
    * - settling at codes -32 / -1 / +31 (1.5 us)
-     - 0.96 / 1.39 / 0.82 us
-     - **1.64 / 1.90 / 1.59 us**
-     - 1.02 / 1.33 / 0.96 us
-     - **1.50** / **1.84** / 1.43 us
-     - 1.41 / **1.72** / 1.36 us
-   * - hold drift, code 0 (0.25 mV)
-     - -0.032 mV
-     - **0.320 mV**
-     - -0.074 mV
-     - 0.144 mV
-     - 0.054 mV
-   * - chain error before trim (-12.4 to 12.8 mV)
-     - -0.74 mV
-     - -1.37 mV
-     - -2.75 mV
-     - -1.28 mV
-     - -1.77 mV
-   * - held output minus VCM, code 0
-     - 362.16 mV
-     - 547.89 mV
-     - 546.51 mV
-     - 433.30 mV
-     - 547.49 mV
-   * - shared ADC against the fixed load, worse phase (0.25 mV)
-     - 0.021 mV
+     - 0.65 / 0.65 / 0.65 us
+     - 1.36 / 1.36 / 1.37 us
+     - 0.84 / 0.84 / 0.83 us
+     - 1.26 / 1.26 / 1.26 us
+     - 1.31 / 1.30 / 1.29 us
+   * - hold drift, worst of the four codes (0.25 mV)
+     - -0.107 mV
+     - 0.095 mV
+     - -0.153 mV
+     - 0.012 mV
      - -0.028 mV
-     - 0.022 mV
-     - 0.038 mV
-     - 0.070 mV
+   * - chain error before trim (-12.4 to 12.8 mV)
+     - 0.26 mV
+     - -1.19 mV
+     - -1.68 mV
+     - -0.44 mV
+     - -0.85 mV
+   * - held output minus VCM, code 0
+     - 363.16 mV
+     - 548.07 mV
+     - 547.59 mV
+     - 434.14 mV
+     - 548.41 mV
+   * - shared ADC against the fixed load, worse phase (0.25 mV)
+     - 0.010 mV
+     - **0.598 mV**
+     - 0.079 mV
+     - 0.023 mV
+     - 0.206 mV
    * - supply current (50 uA, at typical only)
-     - 48.3 uA
-     - 51.6 uA
-     - 69.4 uA
-     - 43.9 uA
-     - 61.3 uA
+     - 47.2 uA
+     - 54.1 uA
+     - 70.1 uA
+     - 44.4 uA
+     - 58.7 uA
    * - Sheu analysis against ngspice, slow / mid / fast fall (20 %)
-     - 4.5 / -2.8 / -8.6 %
-     - -2.4 / -7.3 / -8.6 %
-     - 1.8 / -5.9 / -8.3 %
-     - 3.0 / -5.2 / -8.6 %
-     - 4.6 / -3.0 / -8.4 %
+     - -6.6 / -9.1 / -16.0 %
+     - -8.7 / -13.2 / -14.7 %
+     - -7.1 / -14.1 / -17.6 %
+     - -5.5 / -11.6 / -15.5 %
+     - -8.5 / -11.3 / -17.5 %
 
-Figures in bold miss their limit. Every block kept its operating point and started at every
-crossing. The specification bounds the supply current at the typical corner alone, so the hot
-crossings' 52 to 69 uA are recorded and judged against nothing.
+Figures in bold miss their limit. Every block kept its operating point at every crossing once the
+loop bench had its start points. The specification bounds the supply current at the typical corner
+alone, so the hot crossings' 54 to 70 uA are recorded and judged against nothing.
 
 Misses
 ------
 
-The open-loop gain with the output held at 0.90 V falls to 48 to 55 dB wherever the supply is
+The open-loop gain with the output held at 0.90 V falls to 48 to 54 dB wherever the supply is
 1.08 V at 110 C, as it does at the slow and fast corners at that point. This is the row
 ``a0_top`` of the project's own configuration, which stays on the pending list after three recorded
 attempts (see the note on op-amp gain at the top of the output window).
 
-Settling with trim codes -32 and -1 misses at ss_hot and on both passive corners, as it does at the
-slow corner. It is the row ``settling_codes`` on the pending list (see the note on settling at slow
-with negative trim codes).
+Start-up misses 20 us at ss_hot (29.1 us), ff_hot_low (21.5 us) and ff_wcs (22.5 us). The 30 pF
+that the supply ripple row needs on PB is charged by the bias loop's own current once the start-up
+device lets go. A private run of the start-up deck at ss_hot (schematic bias and front end,
+extracted core) shows the device letting go at about 5 us with the front end's unit at 0.49 uA,
+43% of its final 1.13 uA, and the loop then closing on the rest with a time constant of about
+7.7 us, so it takes 3.4 time constants to reach 2%. A start-up that holds on until the loop is
+near its final current at every corner, or a filter on the front end's gates in place of part of
+PB's capacitance, is the next step. The item ``crossing_startup`` on the pending list holds it.
 
-At ss_hot the held output still rises 0.32 mV between 1.5 us after the amplify edge and HOLD's
-fall at code 0, and since settling is read against the value at HOLD's fall, settling misses by
-55 ns with it. The schematic gave 0.218 mV and 1.47 us there. A waveform of that run shows a
-settling tail, not leakage (see the note on the settling tail at ss and 110 C).
+At ss_hot the shared-ADC figure is 0.48 and 0.60 mV against 0.25 mV. The chain reads the fixed
+load at the fifth conversion and the shared ADC at the sixth and seventh, and at ss_hot the held
+output still rises from one conversion to the next (0.84807, 0.84855 and 0.84867 V). In the
+private start-up run the front end's unit is still 0.4% below its final current at 40 us and
+rising by about 0.1% a microsecond, and a current that moves between the eight-unit and one-unit
+samples, 4 us apart, reads as a diode step: 0.2% is about 0.05 mV of base-emitter difference, or
+0.4 mV at the output. The figure measures that start-up tail rather than the ADC's charge: at
+tt_wcs, where start-up takes 9.8 us, it is 0.02 mV, and at ff_wcs (22.5 us) 0.21 mV. It goes with
+the start-up item on the pending list.
+
+The hold pedestal meets its 2 mV row at every crossing and misses the 0.5 mV stretch row
+everywhere, as it does at the three corners (see the note on the pedestal stretch after the trim
+change).
+
+The settling misses of the earlier run (codes -32 and -1 at ss_hot and both passive corners, and
+a 0.32 mV hold drift at ss_hot) are gone with the trim change: settling is 1.37 us at worst, at
+ss_hot, and the hold drift at most 0.153 mV.
+
+Earlier run
+-----------
+
+On commit 8f47887, the drawn core before the trim and bias changes, the same target gave start-up
+within 6.2 us at every crossing, settling at codes -32 / -1 / +31 of 1.64 / 1.90 / 1.59 us at
+ss_hot, 1.50 / 1.84 / 1.43 us at tt_wcs and 1.41 / 1.72 / 1.36 us at ff_wcs, and at ss_hot a
+settling of 1.55 us at code 0 with a hold drift of 0.320 mV. The pedestal was 0.25 to 0.44 mV and
+every other figure within its limit apart from A0 at the top of the window (48.4 to 54.8 dB).
