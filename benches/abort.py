@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Abort bench: RST_N or EN falls 1 us into HOLD; the held output must stay put for 100 ns."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from spice_run import environment, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP_PATH = "$ROOT/build/rtl/phasegen.vvp"
@@ -128,24 +129,11 @@ def deck(header, netlist, vvp, name):
 
 
 def run(workdir, text, name):
-    path = workdir / f"abort_{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"abort_{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {result.returncode})")
-    return FIGURE.findall(log)
+    return FIGURE.findall(run_deck(workdir, f"abort_{name}", text))
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"abort bench: {missing} is not set")
+    header, netlist, workdir = environment("abort")
 
     vvp = build_logic(workdir)
 

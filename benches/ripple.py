@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Ripple bench: held output with a 20 mV sine on the supply against a quiet supply."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from analysis import ripple  # noqa: E402
+from spice_run import environment, run_deck  # noqa: E402
 
 READ_TIME_US = 21.98
 PEAK_V = 0.02
@@ -72,23 +71,12 @@ def deck(header, netlist, title, supply):
 
 
 def held_mv(workdir, header, netlist, name, title, supply):
-    path = workdir / f"{name}.sp"
-    path.write_text(deck(header, netlist, title, supply))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {run.returncode})")
+    log = run_deck(workdir, name, deck(header, netlist, title, supply))
     return ripple.read_figure(log, "held_mv")
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"ripple bench: {missing} is not set")
+    header, netlist, workdir = environment("ripple")
 
     quiet = held_mv(workdir, header, netlist, "quiet", "Oshtrim ripple bench, quiet supply", "{vdd}")
     print(f"quiet_mv = {quiet:.4f}")

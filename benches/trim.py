@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: read the macro at 30 C with code 0, set the code, then read at -20, 30 and 110 C."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from analysis import trim  # noqa: E402
+from spice_run import environment, run_deck  # noqa: E402
 
 READ_TIME_US = 21.98
 TEMPERATURES = {"m20": -20.0, "30": 30.0, "110": 110.0}
@@ -63,23 +62,12 @@ def deck(header, netlist, temp_c, code):
 
 
 def held_mv(workdir, header, netlist, name, temp_c, code):
-    path = workdir / f"{name}.sp"
-    path.write_text(deck(header, netlist, temp_c, code))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {run.returncode})")
+    log = run_deck(workdir, name, deck(header, netlist, temp_c, code))
     return trim.read_figure(log, "held_mv")
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"trim bench: {missing} is not set")
+    header, netlist, workdir = environment("trim")
 
     reading = held_mv(workdir, header, netlist, "read_30c", 30.0, 0)
     code = trim.code_from_reading(reading, 30.0)

@@ -105,24 +105,10 @@ def draw(layout):
         via(top, "Metal1", "Metal5", middle, (y1 + y2) / 2)
         labels[net] = ("Metal5", strap[0], bottom, strap[1], bottom + 2.0)
 
-    # Trim's STEP, STEPB, Y and VCM up the risers to their tracks; STEP crosses the X exit on Metal4
-    _, x1, y1, x2, y2 = tr["STEP"]
-    top.box("Metal2", STEP_RISE - 0.15, y1, x2, y2)
-    via(top, "Metal2", "Metal3", STEP_RISE, (y1 + y2) / 2)
-    vline(top, "Metal3", STEP_RISE, (y1 + y2) / 2, track["Y"] + 2.0, 0.3)
-    via(top, "Metal3", "Metal4", STEP_RISE, track["Y"] + 2.0)
-    vline(top, "Metal4", STEP_RISE, track["Y"] + 2.0, track["STEP"], 0.3)
-    via(top, "Metal2", "Metal4", STEP_RISE, track["STEP"])
-    hline(top, "Metal2", STEP_RISE - 0.15, west_end, track["STEP"], 0.3)
-    # STEPB beside STEP, one column west, up to its own track
-    _, x1, y1, x2, y2 = tr["STEPB"]
-    top.box("Metal2", STEPB_RISE - 0.15, y1, x2, y2)
-    via(top, "Metal2", "Metal3", STEPB_RISE, (y1 + y2) / 2)
-    vline(top, "Metal3", STEPB_RISE, (y1 + y2) / 2, track["Y"] + 2.0, 0.3)
-    via(top, "Metal3", "Metal4", STEPB_RISE, track["Y"] + 2.0)
-    vline(top, "Metal4", STEPB_RISE, track["Y"] + 2.0, track["STEPB"], 0.3)
-    via(top, "Metal2", "Metal4", STEPB_RISE, track["STEPB"])
-    hline(top, "Metal2", STEPB_RISE - 0.15, west_end, track["STEPB"], 0.3)
+    # Trim's STEP, STEPB, Y and VCM up the risers to their tracks; STEP and STEPB cross the
+    # X exit on Metal4, STEPB one column west of STEP
+    for net, x in (("STEP", STEP_RISE), ("STEPB", STEPB_RISE)):
+        gate_riser(top, tr[net], x, track["Y"] + 2.0, track[net], west_end)
     # Y up on Metal3 to the array's Y exit
     _, x1, y1, x2, y2 = tr["Y"]
     top.box("Metal2", Y_TAP - 0.15, y1, x2, y2)
@@ -178,6 +164,20 @@ def draw(layout):
     for net, (layer, x1, y1, x2, y2) in labels.items():
         top.pin(layer, net, x1, y1, x2, y2)
     return top
+
+
+def gate_riser(top, port, x, turn, level, west_end):
+    """A trim gate pin up to its track: Metal2 stub west to column x, Metal3 up to turn, Metal4
+    on to the track at level, and the track west to the switch block's end on Metal2."""
+    _, x1, y1, x2, y2 = port
+    y = (y1 + y2) / 2
+    top.box("Metal2", x - 0.15, y1, x2, y2)
+    via(top, "Metal2", "Metal3", x, y)
+    vline(top, "Metal3", x, y, turn, 0.3)
+    via(top, "Metal3", "Metal4", x, turn)
+    vline(top, "Metal4", x, turn, level, 0.3)
+    via(top, "Metal2", "Metal4", x, level)
+    hline(top, "Metal2", x - 0.15, west_end, level, 0.3)
 
 
 def wire_opamp(top, amp, east, track):
