@@ -188,6 +188,12 @@ def wire_opamp(top, amp, east, track):
     """
     hline(top, "Metal2", east - 0.6, amp["INN"][3], track["X"], 0.3)
 
+    # VSS shield on Metal3 over X where GRST and STEPB cross it on Metal4. Both fall after
+    # X is released, and each crossing coupled about 0.02 fF to X.
+    top.box("Metal3", GRST_DROP - 5.0, track["X"] - 0.6, 217.9, track["VSS"] + 0.25)
+    for x in (GRST_DROP - 4.0, GRST_DROP + 2.0, 217.5):
+        via(top, "Metal2", "Metal3", x, track["VSS"])
+
     # VSS and VCM down to the rail and INP on Metal3
     for net, pin, column in (("VSS", "VSS", 220.0), ("VCM", "INP", 218.5)):
         _, x1, y1, x2, y2 = amp[pin]

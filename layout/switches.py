@@ -11,7 +11,10 @@ WEST, EAST = -2.5, 22.0
 # Channel-side tracks above the devices, gate tracks below; X sits on its own at the top,
 # with VSS between it and VOUT
 TRACKS = {"VDD": 4.0, "BFIX": 4.8, "VCM": 5.6, "Y": 6.4, "VOUT": 7.2, "VSS": 8.0, "X": 8.8}
-GATES = {"GRST": -1.5, "GAZ": -2.3, "GFB": -3.1, "GFBB": -3.9, "STEPB": -4.7, "STEP": -5.5}
+# STEP takes the gate track nearer the X exit and STEPB the outer one. STEPB alone drops to
+# the op-amp's RSTC and runs nearer X in the trim, so this way the two opposite edges couple
+# to X about equally and their charge cancels.
+GATES = {"GRST": -1.5, "GAZ": -2.3, "GFB": -3.1, "GFBB": -3.9, "STEP": -4.7, "STEPB": -5.5}
 
 
 def draw(layout):
