@@ -15,7 +15,7 @@ set once from a reading at 30 C, removes what is left at that temperature.
   rppd,       │                              └──Y── S_fb ──────────┘
   start-up)   └──> opamp          S_rst X to VOUT, S_az Y to VCM
  phasegen (SystemVerilog, d_cosim) ──> kit buffers ──> drivers ──> switch gates
- trim array on T ── Cb ──> X        Cfix ──> X, bottom plate VCM to VSS at the amplify edge
+ trim array on T ── Cb ──> X        Cfix ──> X; both plates rest on Y, fall to VSS at amplify
  VCM pin ── 30 pF of decoupling inside the macro
 ```
 
@@ -38,7 +38,10 @@ the next reset. The reset period starts with S_fb still closed, so S_rst and S_f
 op-amp pulls X, Y and VOUT to VCM + Vos from its own output. On the falling clock edge in the
 middle of the period S_fb opens and S_az closes, so Y reaches VCM without drawing its charge from
 the VCM pin. At the amplify edge S_rst opens first, then S_az once S_rst's gate is near an NMOS
-threshold, and only then does S_fb close and the diode, Cfix and the trim step.
+threshold, and only then does S_fb close and the diode, Cfix and the trim step. Cfix's plate and
+the trim's stepping plates rest on Y through reset and fall to VSS at the amplify edge, so nothing
+is drawn from the VCM pin there. Inside the array the code is offset binary: at code 0 the sign
+group's 32 units step with Cfix, and -32 steps none.
 
 | period | switches closed | diode | HOLD |
 |---|---|---|---|
