@@ -189,21 +189,24 @@ The open-loop gain with the output held at 0.90 V falls to 48 to 54 dB wherever 
 ``a0_top`` of the project's own configuration, which stays on the pending list after three recorded
 attempts (see the note on op-amp gain at the top of the output window).
 
-Start-up missed 20 us at ss_hot (29.1 us), ff_hot_low (21.5 us) and ff_wcs (22.5 us) in this
-run. The 30 pF that the supply ripple row needs on PB was charged by the bias loop's own current
-once the start-up device let go at about 43% of the final current, and the loop then closed the
-rest with a time constant of about 7.7 us (a private run of the start-up deck at ss_hot). At ss_hot
-the chain's shared-ADC figure also read 0.48 and 0.60 mV against 0.25 mV: the held output still rose
-from one conversion to the next (0.84807, 0.84855 and 0.84867 V), because a bias current that moves
-between the eight-unit and one-unit samples, 4 us apart, reads as a diode step.
+Start-up misses 20 us at ss_hot (29.1 us), ff_hot_low (21.5 us) and ff_wcs (22.5 us). The 30 pF
+that the supply ripple row needs on PB is charged by the bias loop's own current once the start-up
+device lets go. A private run of the start-up deck at ss_hot (schematic bias and front end,
+extracted core) shows the device letting go at about 5 us with the front end's unit at 0.49 uA,
+43% of its final 1.13 uA, and the loop then closing on the rest with a time constant of about
+7.7 us, so it takes 3.4 time constants to reach 2%. A start-up that holds on until the loop is
+near its final current at every corner, or a filter on the front end's gates in place of part of
+PB's capacitance, is the next step. The item ``crossing_startup`` on the pending list holds it.
 
-The bias now has a start-up that holds on until the loop is within about 5% of its final current
-(commit c32b5a9, see the note on start-up slowed by the PB decoupling). With it the start-up bench
-gives 8.0, 9.6, 7.7, 10.0 and 10.7 us at ff_cold, ss_hot, ff_hot_low, tt_wcs and ff_wcs, and the
-chain at ss_hot gives a shared-ADC figure of 0.001 to 0.004 mV, -0.55 mV of error before trim and
-54.6 uA (``signoff sim`` of the startup and chain benches at those crossings, in the scratch copy
-where that bias was designed, schematic bias, extracted core). The other rows of the table were not
-run again with the new bias.
+At ss_hot the shared-ADC figure is 0.48 and 0.60 mV against 0.25 mV. The chain reads the fixed
+load at the fifth conversion and the shared ADC at the sixth and seventh, and at ss_hot the held
+output still rises from one conversion to the next (0.84807, 0.84855 and 0.84867 V). In the
+private start-up run the front end's unit is still 0.4% below its final current at 40 us and
+rising by about 0.1% a microsecond, and a current that moves between the eight-unit and one-unit
+samples, 4 us apart, reads as a diode step: 0.2% is about 0.05 mV of base-emitter difference, or
+0.4 mV at the output. The figure measures that start-up tail rather than the ADC's charge: at
+tt_wcs, where start-up takes 9.8 us, it is 0.02 mV, and at ff_wcs (22.5 us) 0.21 mV. It goes with
+the start-up item on the pending list.
 
 The hold pedestal meets its 2 mV row at every crossing and misses the 0.5 mV stretch row
 everywhere, as it does at the three corners (see the note on the pedestal stretch after the trim
