@@ -208,6 +208,15 @@ samples, 4 us apart, reads as a diode step: 0.2% is about 0.05 mV of base-emitte
 tt_wcs, where start-up takes 9.8 us, it is 0.02 mV, and at ff_wcs (22.5 us) 0.21 mV. It goes with
 the start-up item on the pending list.
 
+A start-up that holds on until the loop is within about 5% of its final current (a quarter-scale
+replica of the bias's 8x side that drives PB in proportion, on branch start, commit a297708) gave
+8.0, 9.6, 7.7, 10.0 and 10.7 us at ff_cold, ss_hot, ff_hot_low, tt_wcs and ff_wcs, and a
+shared-ADC figure of 0.004 mV at ss_hot, in the scratch copy where it was designed. It is not
+merged. In a clean-clone CI run of that circuit the loop bench lost its operating point at tt and
+slow, and with start points for the new nodes inside the bias it lost it at ss, 110 C and 1.08 V
+instead, since the operating point of a bias with a start-up has more than one solution. Making
+that operating point unique is the next step.
+
 The hold pedestal meets its 2 mV row at every crossing and misses the 0.5 mV stretch row
 everywhere, as it does at the three corners (see the note on the pedestal stretch after the trim
 change).
