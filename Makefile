@@ -25,9 +25,12 @@ test-rtl: $(BUILD)/reset_tb.vvp
 # Drawn core
 gds: build/gds/core.gds
 
+# The kit's PCell library writes each preprocessed module to the temporary folder under a
+# fixed name and deletes it after loading, so two builds at once (the fault copies) can
+# remove each other's file. Each build gets its own temporary folder.
 build/gds/core.gds: $(wildcard layout/*.py)
-	mkdir -p build/gds
-	python3 -m layout.core $@
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(abspath build/tmp) python3 -m layout.core $@
 
 # Our own latch-up tie and wide-metal spacing rules on the core
 rules: build/gds/core.gds
