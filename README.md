@@ -60,53 +60,36 @@ EN rises, the release is synchronised to CLK and HOLD stays low for the first fo
 
 ## Results
 
-Every figure below is from the schematic (transistors, junction areas and estimated wire loads),
-made by one full `signoff run signoff/oshtrim.toml` on 2026-12-25, at the corners tt (1.2 V, 30 C),
-slow (ss, 1.08 V, -20 C, wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs). The diode and
-switch figures are from `signoff sim signoff/oshtrim.toml diode|switch --corner C`, since no row of
-the specification reads them. Nothing is extracted yet, and there is no model yet.
+The core is drawn (layout/, `make gds`), DRC and LVS clean in the kit's decks, and our own LU.b and
+wide-metal script finds no violation. Every bench that holds the core simulates its extraction
+(Magic, capacitance only), with the bias and front end as schematics. The figures below are from
+one `.ci/run` on a clean clone of commit 8b4d8d0 on 2026-12-25 (`signoff run signoff/core.toml`
+and `signoff run signoff/oshtrim.toml`), at the corners tt (1.2 V, 30 C), slow (ss, 1.08 V, -20 C,
+wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs). The source column says what was
+simulated.
 
-| figure | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| held output minus VCM, code 0 | | 434.05 mV | 363.17 mV | 548.00 mV | chain bench |
-| error before trim (chain.error_mv) | -12.4 to 12.8 mV | -0.53 mV | 0.27 mV | -1.26 mV | chain bench |
-| supply current (chain.idd_ua) | 50 uA at tt | 46.2 uA | 32.6 uA | 70.8 uA | chain bench |
-| hold pedestal | ±2 mV (stretch ±0.5 mV) | 0.52 mV | 0.56 mV | -0.43 mV | pedestal bench |
-| pedestal with S_az forced to open first | | -0.17 mV | -0.07 mV | -0.88 mV | pedestal bench |
-| offset sigma, 30 fixed-seed mismatch samples | 3 mV | 0.80 mV | | | offset bench |
-| error after trim at -20 C | ±2.5 C (stretch ±1 C) | 0.79 C | 0.75 C | 0.96 C | trim bench |
-| error after trim at 30 C | ±2.5 C (stretch ±1 C) | -0.01 C | -0.02 C | 0.02 C | trim bench |
-| error after trim at 110 C | ±2.5 C (stretch ±1 C) | 0.30 C | 0.31 C | -0.01 C | trim bench |
-| trim code from the 30 C reading | -32 to 31 | 1 | 1 | 3 | trim bench |
-| settling to 0.25 mV | 1.5 us at slow | | 1.40 us | | settle bench |
-| phase margin, reset / amplify | 55 deg | 98.7 / 96.4 deg | 97.2 / 95.2 deg | 97.1 / 98.4 deg | loop bench |
-| open-loop gain | | 84.8 dB | 85.9 dB | 77.6 dB | loop bench |
-| bias start-up, worse of 1 us ramp, 100 us ramp and a 1 us EN pulse | 20 us | 2.31 us | 3.25 us | 3.44 us | startup bench |
-| mirror saturation margin, diode at 8 units | 0 mV at slow | | 159 mV | | headroom bench |
-| 8 I(1x)/I(8x) at -20 C and at 110 C | | | 1.0033 / 1.0028 | | headroom bench |
-| sampled output noise, estimated from .noise | 0.5 mV at tt | 0.484 mV | | | noise bench |
-| computed against simulated pedestal, slow / middle / fast fall | ±20 % | 7.57 / 0.63 / 0.21 % | 3.33 / 0.28 / 0.11 % | 7.48 / 0.76 / 0.15 % | sheu bench |
-| unknown outputs in the Icarus reset test | 0 | 0 | | | phase_bench |
+RESULTS_TABLE
 
-The noise estimate is the power sum of four sampled terms at tt: the op-amp's noise left on X at
-the end of reset (0.336 mV), the diode and mirrors at the two sampling instants (0.250 mV), the VCM
-pin (0.108 mV) and the op-amp's output noise in hold (0.218 mV). ngspice has no periodic noise
-analysis, so each term is integrated from .noise in its own configuration and scaled by its
-transfer to VOUT.
+The core alone (signoff/core.toml) holds the same pedestal at every corner on its extraction, and
+both planted faults are caught: a dummy unit wired in as Cin fails LVS, and S_rst drawn ten times
+too wide fails the pedestal row. The noise estimate is the power sum of four sampled terms, each
+integrated from .noise in its own configuration, since ngspice has no periodic noise analysis.
 
-The diode bench gave a least-squares gain of 7.369 and a step of 23.0 mV at tt (7.371 and 23.0 mV
-at slow, 7.367 and 23.2 mV at fast), from which Cg and Cfix are sized. The switch bench gave
-S_rst and S_az 3.1, 7.2 and 2.3 kOhm at tt, slow and fast, and S_fb at most 0.68, 7.6 and 0.26 kOhm
-over VOUT from 0.28 to 0.90 V (the architecture allows 10 kOhm).
+The ripple bench puts 20 mV peak on the supply at 0.1, 0.3, 1 (two phases), 3 and 10 MHz. Its
+figure here is from `signoff sim signoff/oshtrim.toml ripple --corner tt` on commit ed8e60d, which
+has the same bias and core schematic as the CI commit: 0.631 mV at worst, at 0.1 MHz.
 
-The whole `signoff run` took 3 min 7 s on 8 cores. Its longest bench is the chain, about 2.5
-minutes a corner on one thread. The whole CI, `.ci/run` on a clean clone with an empty HOME,
-spent 183 to 195 s in `make check` over the last three clean-clone runs, about 3.3 minutes in all.
+The corner crossings (ff at -20 C and 1.32 V, ss and ff at 110 C and 1.08 V, tt and ff with wcs
+passives) are run outside CI by `make crossings` and recorded in doc/crossings.rst, failures too.
 
-What is not built or not met is on the pending list (signoff/pending), which CI prints: the drawn
-core and its extraction, the real-number model, the self-checking phase bench, the OpenROAD flow
-of the phase logic, the datasheet, the four planted faults, the corner crossings, the missed
-pedestal stretch row and a few departures from the architecture's targets.
+CI_TIME
+
+What is not built or not met is on the pending list (signoff/pending), which CI prints: the
+real-number model, the self-checking phase bench, the OpenROAD flow of the phase logic, the
+datasheet, the two faults that come with the model and the phase bench, the pedestal stretch and
+the trim stretch at -20 C and fast, the op-amp's gain at the top of the output window, the bias
+start-up at the hot crossings, and two departures from the architecture's targets (the mirror
+unit and the op-amp's current).
 
 ## Using it
 
@@ -123,8 +106,8 @@ make test     # builds the phase logic, runs the Icarus reset test and the Pytho
 LU.b and wide-metal spacing script on it, and `make crossings` runs each block's short benches at
 the corner crossings outside CI (see doc/crossings.rst).
 
-`.ci/run` installs the packages, runs `make check` (the tests, then `signoff run` on each
-configuration in signoff/) and prints the pending list. One bench at one corner is run with
+`.ci/run` installs the packages, runs `make check` (the tests, the core's GDS and our own rule
+script, then `signoff run` on each configuration in signoff/) and prints the pending list. One bench at one corner is run with
 `signoff sim signoff/oshtrim.toml BENCH --corner tt`.
 
 ## Sign-off
