@@ -68,21 +68,53 @@ and `signoff run signoff/oshtrim.toml`), at the corners tt (1.2 V, 30 C), slow (
 wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs). The source column says what was
 simulated.
 
-RESULTS_TABLE
+| figure | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| held output minus VCM, code 0 |  | 433.52 mV | 363.13 mV | 548.13 mV | extracted core | chain |
+| error before trim | -12.4 to 12.8 mV | -1.06 mV | 0.23 mV | -1.13 mV | extracted core | chain |
+| supply current | 50 uA at tt | 49.0 uA | 36.4 uA | 71.9 uA | extracted core | chain |
+| shared ADC against the fixed load, worse phase | 0.25 mV at tt | 0.022 mV | -0.096 mV | 0.057 mV | extracted core | chain |
+| hold pedestal | 2 mV (stretch 0.5 mV) | 1.032 mV | 0.956 mV | 1.217 mV | extracted core | pedestal |
+| pedestal with S_az forced to open first |  | 0.536 mV | 0.580 mV | -1.687 mV | extracted core | pedestal |
+| error after trim at -20 C | 2.5 C (stretch 1 C) | 0.98 C | 0.96 C | 1.05 C | extracted core | trim |
+| error after trim at 30 C | 2.5 C (stretch 1 C) | 0.08 C | 0.13 C | 0.11 C | extracted core | trim |
+| error after trim at 110 C | 2.5 C (stretch 1 C) | 0.27 C | 0.30 C | 0.34 C | extracted core | trim |
+| trim code from the 30 C reading | -32 to 31 | 3 | 3 | 4 | extracted core | trim |
+| settling to 0.25 mV, code 0 | 1.5 us at slow | 1.02 us | 1.25 us | 0.83 us | extracted core | settle |
+| settling at codes -32 / -1 / +31 | 1.5 us at slow | | 1.25 / 1.24 / 1.23 us | | extracted core | settle |
+| held output move in hold, code 0 | 0.25 mV | -0.054 mV | 0.019 mV | -0.132 mV | extracted core | settle |
+| VCM source 1 kOhm against 10 kOhm | 0.43 mV at tt | -0.035 mV |  |  | extracted core | vcm |
+| VCM source 30 kOhm against 10 kOhm | 0.43 mV at tt | 0.321 mV |  |  | extracted core | vcm |
+| output move after RST_N falls in HOLD | 0.25 mV | 0.089 mV | 0.056 mV | 0.198 mV | extracted core | abort |
+| output move after EN falls in HOLD | 0.25 mV | 0.089 mV | 0.056 mV | 0.198 mV | extracted core | abort |
+| HOLD to switch command | 100 ns | 237 ns | 273 ns | 207 ns | extracted core | abort |
+| HOLD to bias enable | 100 ns | 236 ns | 272 ns | 206 ns | extracted core | abort |
+| phase margin, worse configuration | 55 deg | 76.1 deg | 76.2 deg | 76.7 deg | schematic | loop |
+| open-loop gain |  | 81.9 dB | 83.0 dB | 76.7 dB | schematic | loop |
+| open-loop gain with VOUT at 0.90 V, 110 C, 1.08 V | 74 dB | | 54.2 dB | 48.3 dB | schematic | loop |
+| bias start-up, worst of three cases | 20 us | 11.0 us | 16.5 us | 18.1 us | schematic bias, extracted core | startup |
+| mirror saturation margin | 0 mV at slow |  | 155 mV |  | schematic | headroom |
+| sampled output noise | 0.5 mV at tt | 0.4909 mV |  |  | schematic | noise |
+| supply ripple, worst move | 0.72 mV at tt | 0.631 mV |  |  | extracted core | ripple |
+| Sheu analysis against ngspice, slow / mid / fast fall | 20 % | -5.6 / -11.7 / -15.5 % | -6.7 / -12.0 / -12.8 % | -8.5 / -11.9 / -17.5 % | schematic copy of the core | sheu |
+| offset sigma, 30 fixed-seed mismatch samples | 3 mV | 0.91 mV | | | extracted core | offset |
+| trim step a code at -32 and +31, 30 samples | 0.38 to 0.42 mV | | 0.3985 to 0.4011 mV | | extracted core | step |
+| unknown outputs in the Icarus reset test | 0 | 0 | | | RTL | phase_bench |
 
 The core alone (signoff/core.toml) holds the same pedestal at every corner on its extraction, and
 both planted faults are caught: a dummy unit wired in as Cin fails LVS, and S_rst drawn ten times
 too wide fails the pedestal row. The noise estimate is the power sum of four sampled terms, each
 integrated from .noise in its own configuration, since ngspice has no periodic noise analysis.
 
-The ripple bench puts 20 mV peak on the supply at 0.1, 0.3, 1 (two phases), 3 and 10 MHz. Its
-figure here is from `signoff sim signoff/oshtrim.toml ripple --corner tt` on commit ed8e60d, which
-has the same bias and core schematic as the CI commit: 0.631 mV at worst, at 0.1 MHz.
+The ripple bench puts 20 mV peak on the supply at 0.1, 0.3, 1 (two phases), 3 and 10 MHz and
+prints the largest move of the held output.
 
 The corner crossings (ff at -20 C and 1.32 V, ss and ff at 110 C and 1.08 V, tt and ff with wcs
 passives) are run outside CI by `make crossings` and recorded in doc/crossings.rst, failures too.
 
-CI_TIME
+The whole CI, `.ci/run` on a clean clone of commit 8b4d8d0 with an empty HOME, spent 1782 s
+(about 30 minutes) in `make check` on 8 cores. The core's configuration ends in SIGNOFF PASS and
+the macro's in SIGNOFF OPEN, with every failure on the pending list.
 
 What is not built or not met is on the pending list (signoff/pending), which CI prints: the
 real-number model, the self-checking phase bench, the OpenROAD flow of the phase logic, the
