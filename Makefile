@@ -2,6 +2,8 @@
 
 BUILD := build/rtl
 RTL := rtl/phasegen.sv
+MODEL := rtl/oshtrim_model.sv
+PARAMS := tests/cases/model_params_example.txt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
@@ -9,7 +11,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 all: rtl gds
 
-rtl: $(BUILD)/phasegen.vvp $(BUILD)/reset_tb.vvp
+rtl: $(BUILD)/phasegen.vvp $(BUILD)/reset_tb.vvp $(BUILD)/phase_bench.vvp
 
 $(BUILD)/phasegen.vvp: rtl/phasegen_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
@@ -19,8 +21,13 @@ $(BUILD)/reset_tb.vvp: tb/phasegen_reset_tb.sv $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ -s phasegen_reset_tb tb/phasegen_reset_tb.sv $(RTL)
 
-test-rtl: $(BUILD)/reset_tb.vvp
-	vvp -n $<
+$(BUILD)/phase_bench.vvp: tb/phase_bench.sv $(MODEL) $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ -s phase_bench tb/phase_bench.sv $(MODEL) $(RTL)
+
+test-rtl: $(BUILD)/reset_tb.vvp $(BUILD)/phase_bench.vvp
+	vvp -n $(BUILD)/reset_tb.vvp
+	vvp -n $(BUILD)/phase_bench.vvp +params=$(PARAMS)
 
 # Drawn core
 gds: build/gds/core.gds
