@@ -17,15 +17,14 @@ run() {
   plusarg=$3
   shift 3
   if iverilog -g2012 -o "$name.vvp" -s "$top" "$@" > "$name.log" 2>&1; then
-    vvp -n "$name.vvp" ${plusarg:+"$plusarg"} >> "$name.log" 2>&1 || status=1
-  else
-    status=1
+    vvp -n "$name.vvp" ${plusarg:+"$plusarg"} >> "$name.log" 2>&1 || true
   fi
   grep -v -e '^failures = ' -e '^unknown_outputs = ' "$name.log"
 }
 
-# A bench that ends without its summary line (a build error, a bad parameter file) counts
-# as one failure.
+# A bench stops with $fatal after its summary when a check failed, so its counts are the
+# figures. One that ends without its summary (a build error, a bad parameter file, a crash)
+# counts as one failure and fails the run.
 add() {
   if [ $# -eq 2 ]; then
     failures=$((failures + $1))
