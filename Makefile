@@ -7,11 +7,12 @@ PARAMS := tests/cases/model_params_example.txt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean
+.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean \
+	model-params model-sweep model-draws
 
 all: rtl gds
 
-rtl: $(BUILD)/phasegen.vvp $(BUILD)/reset_tb.vvp $(BUILD)/phase_bench.vvp
+rtl: $(BUILD)/phasegen.vvp $(BUILD)/reset_tb.vvp $(BUILD)/phase_bench.vvp $(BUILD)/model_sweep.vvp
 
 $(BUILD)/phasegen.vvp: rtl/phasegen_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
@@ -24,6 +25,10 @@ $(BUILD)/reset_tb.vvp: tb/phasegen_reset_tb.sv $(RTL)
 $(BUILD)/phase_bench.vvp: tb/phase_bench.sv $(MODEL) $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ -s phase_bench tb/phase_bench.sv $(MODEL) $(RTL)
+
+$(BUILD)/model_sweep.vvp: tb/model_sweep.sv $(MODEL) $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ -s model_sweep tb/model_sweep.sv $(MODEL) $(RTL)
 
 test-rtl: $(BUILD)/reset_tb.vvp $(BUILD)/phase_bench.vvp
 	vvp -n $(BUILD)/reset_tb.vvp
@@ -94,3 +99,27 @@ crossings: rtl gds $(CROSSINGS)/oshtrim.toml
 	    tail -n 40 $(CROSSINGS)/$$bench-$$corner.log; \
 	  done; \
 	done
+
+# Real-number model outside CI. model-params runs the model bench at each corner and keeps
+# its parameter files in doc/results; the sweeps read them. The offset spread is the
+# mismatch run's output offset sigma at tt and the step spread the step bench's sigma at
+# slow, both from the clean-clone CI run named in README.
+MODEL_RUNS := build/model
+OFFSET_SIGMA_MV ?= 0.913
+STEP_SIGMA_MV ?= 0.00065
+
+model-params: rtl gds
+	mkdir -p $(MODEL_RUNS) doc/results
+	for corner in tt slow fast; do \
+	  signoff sim signoff/oshtrim.toml model --corner $$corner -j 1 --out $(MODEL_RUNS)/$$corner \
+	    > $(MODEL_RUNS)/$$corner.log 2>&1; tail -n 3 $(MODEL_RUNS)/$$corner.log; \
+	  cp $(MODEL_RUNS)/$$corner/spec/model/$$corner/model_params.txt doc/results/model_params_$$corner.txt || exit 1; \
+	done
+
+model-sweep: rtl
+	python3 analysis/model_sweep.py sweep tt slow fast | tee doc/results/model_sweep.txt
+
+model-draws: rtl
+	python3 analysis/model_sweep.py draws doc/results/model_params_tt.txt --count 1000 \
+	  --offset-sigma-mv $(OFFSET_SIGMA_MV) --step-sigma $(STEP_SIGMA_MV) \
+	  --out doc/results/model_draws_tt.csv | tee doc/results/model_draws_tt.txt

@@ -115,8 +115,9 @@ Second reading of the plan
      - serious
      - EN low resets the phase logic at once, as RST_N does, and the release of either is
        synchronised to CLK, which restarts the four-conversion blanking.
-     - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse; the
-       self-checking phase bench is not built yet and is on the pending list
+     - Icarus reset test (1 us EN pulse, EN falling during HOLD), ``startup`` bench EN pulse, the
+       self-checking phase bench around the model (1 us EN pulse, RST_N and EN falling during
+       HOLD)
 
 Review of the first chain
 -------------------------
@@ -264,3 +265,14 @@ at conditions that the rows did not reach.
        rppd warnings past vmax.
      - the headroom, settle, pedestal, startup, noise and ripple benches at tt, slow and fast,
        whose logs were searched for the warning
+   * - 25
+     - Timing the phase logic through the stock flow showed that a RST_N or EN pulse shorter than
+       the hold-off clears HOLD alone and releases that clear with no regard to the clock. If the
+       release falls within the removal window of the edge that starts the hold period, HOLD's
+       register can resolve late.
+     - minor
+     - No change. The register's input is high at one edge in four, and a late HOLD rise only
+       shortens the valid window that the ADC does not use, since it samples on HOLD's fall
+       2 us later. The flow drops hold and removal checks from the four asynchronous clears,
+       so that hold repair puts no delay gates in HOLD's clear.
+     - Icarus reset test (a RST_N glitch shorter than the hold-off), ``phase_flow`` bench
