@@ -155,12 +155,15 @@ def trim_step(held_by_code):
     return step
 
 
-def settling(times_s, vout, edge_s, final_s, end_s):
-    """Slew rate (V/us), time constant (ns) and hold drift (mV/us) of one amplify edge.
+def settling(times_s, vout, edge_s, final_s, end_s, band=0.25e-3):
+    """Slew rate (V/us), time constant (ns), settling time (us) and hold drift (mV/us) of one
+    amplify edge.
 
-    The slew rate is the steepest move over 20 ns after the edge. The time constant is
-    fitted to the log of the distance from the value at final_s, where that distance
-    lies between 8 mV and 0.5 mV. The drift is the straight move from final_s to end_s.
+    The slew rate is the steepest move over 20 ns after the edge. The settling time runs from
+    the edge to the last time the output is more than band from its value at final_s. The
+    time constant is the one with which a move that slews at that rate and then settles
+    exponentially takes the same time to come within band. The drift is the straight move
+    from final_s to end_s.
     """
     times = np.asarray(times_s, dtype=float)
     values = np.asarray(vout, dtype=float)
@@ -178,21 +181,36 @@ def settling(times_s, vout, edge_s, final_s, end_s):
 
     lag = 10
     rate = np.abs(wave[lag:] - wave[:-lag]) / (grid[lag:] - grid[:-lag])
-    slew = float(rate[grid[lag:] < final_s].max()) * 1e-6
+    slew = float(rate[grid[lag:] < final_s].max())
+    if slew <= 0:
+        raise ModelError("the output does not move after the edge")
 
-    distance = np.abs(wave - final)
-    window = (grid < final_s) & (distance < 8e-3) & (distance > 0.5e-3)
-    first = np.argmax(window)
-    window &= grid >= grid[first]
-    if window.sum() < 10:
-        raise ModelError("too few points between 8 mV and 0.5 mV from the final value")
-    slope = np.polyfit(grid[window], np.log(distance[window]), 1)[0]
-    if slope >= 0:
-        raise ModelError("the output does not approach its final value")
-    tau_ns = -1e9 / slope
+    outside = (np.abs(wave - final) > band) & (grid < final_s)
+    if not outside.any():
+        raise ModelError("the output never leaves the settling band")
+    settle = float(grid[np.nonzero(outside)[0][-1]] - edge_s)
+    step = abs(final - wave[0])
+    if step <= band:
+        raise ModelError("the step is inside the settling band")
+
+    def time_to_band(tau):
+        if step > slew * tau:
+            return (step - slew * tau) / slew + tau * math.log(slew * tau / band)
+        return tau * math.log(step / band)
+
+    low, high = 1e-12, settle
+    if time_to_band(high) < settle:
+        raise ModelError("no time constant gives the measured settling time")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if time_to_band(middle) < settle:
+            low = middle
+        else:
+            high = middle
+    tau_ns = 0.5 * (low + high) * 1e9
 
     drift = (end - final) * 1e3 / ((end_s - final_s) * 1e6)
-    return slew, float(tau_ns), float(drift)
+    return slew * 1e-6, float(tau_ns), settle * 1e6, float(drift)
 
 
 # Parameter file

@@ -219,8 +219,8 @@ def main():
     step_mv = mp.trim_step(by_code)
 
     times, vout = read_wave(workdir / f"transfer_{GAIN_STEP_MV:g}.wave")
-    slew, tau_ns, drift = mp.settling(times, vout, AMPLIFY_EDGE_US * 1e-6, FINAL_US * 1e-6,
-                                      READ_TIME_US * 1e-6)
+    slew, tau_ns, settle_us, drift = mp.settling(times, vout, AMPLIFY_EDGE_US * 1e-6, FINAL_US * 1e-6,
+                                                 READ_TIME_US * 1e-6)
 
     # Pedestal, then what the zero-input conversion holds beyond the designed steps
     pedestal_mv = pedestal(workdir, header, netlist)
@@ -241,7 +241,8 @@ def main():
         "cfix_ff": "extracted core, with its wire to X", "fixed_mv": "Cfix times VCM",
         "step_mv": "core at codes -32, 0 and +31", "pedestal_mv": "pedestal bench",
         "offset_mv": f"zero-input core {zero_input:.4f} mV less the steps and the pedestal",
-        "reset_offset_mv": "core, end of reset", "tau_ns": "core, 75 mV step",
+        "reset_offset_mv": "core, end of reset",
+        "tau_ns": f"core, 75 mV step, settles to 0.25 mV in {settle_us:.3f} us",
         "slew_v_us": "core, 75 mV step", "drift_mv_us": "core, 19.5 to 21.98 us",
     }
     corner = re.sub(r"[^A-Za-z0-9_.-]", "_", os.environ.get("SIGNOFF_CORNER", "unknown"))
@@ -258,6 +259,7 @@ def main():
     print(f"step_mv = {step_mv:.5f}")
     print(f"tau_ns = {tau_ns:.2f}")
     print(f"slew_v_us = {slew:.3f}")
+    print(f"settle_us = {settle_us:.3f}")
     print(f"model_held_mv = {modelled:.4f}")
     print(f"chain_held_mv = {chain:.4f}")
     print(f"error_mv = {modelled - chain:.4f}")

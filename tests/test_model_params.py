@@ -100,15 +100,26 @@ def synthetic_edge(tau_ns=150.0, slew=3.0, drift=-0.02, step=0.5):
 
 def test_settling_recovers_slew_tau_and_drift():
     times, values = synthetic_edge(tau_ns=100.0)
-    slew, tau, drift = mp.settling(times, values, 18e-6, 19.5e-6, 21.98e-6)
+    slew, tau, settle, drift = mp.settling(times, values, 18e-6, 19.5e-6, 21.98e-6)
     assert slew == pytest.approx(3.0, rel=0.05)
     assert tau == pytest.approx(100.0, rel=0.05)
+    expected = (0.5 - 0.3) / 3.0 + 0.1 * math.log(0.3 / 0.25e-3)
+    assert settle == pytest.approx(expected, rel=0.02)
     assert drift == pytest.approx(-0.02, rel=0.05)
     times, values = synthetic_edge(tau_ns=50.0, slew=1.5, drift=0.04)
-    slew, tau, drift = mp.settling(times, values, 18e-6, 19.5e-6, 21.98e-6)
+    slew, tau, settle, drift = mp.settling(times, values, 18e-6, 19.5e-6, 21.98e-6)
     assert slew == pytest.approx(1.5, rel=0.05)
     assert tau == pytest.approx(50.0, rel=0.05)
     assert drift == pytest.approx(0.04, rel=0.05)
+
+
+def test_settling_with_a_ringing_tail_matches_its_settling_time():
+    times, values = synthetic_edge(tau_ns=50.0)
+    tail = (times > 18.4e-6) & (times < 19.5e-6)
+    values[tail] -= 0.6e-3 * np.exp(-(times[tail] - 18.4e-6) / 250e-9)
+    slew, tau, settle, _ = mp.settling(times, values, 18e-6, 19.5e-6, 21.98e-6)
+    assert settle == pytest.approx(0.4 + 0.25 * math.log(0.6 / 0.25), rel=0.03)
+    assert tau > 50.0
 
 
 def test_settling_refuses_short_or_garbled_waves():
