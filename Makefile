@@ -5,7 +5,7 @@ RTL := rtl/phasegen.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean
+.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean flow flow-png
 
 all: rtl gds
 
@@ -55,6 +55,25 @@ chain: rtl
 
 clean:
 	rm -rf build
+
+# Phase logic through the stock OpenROAD flow, afresh in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/phasegen/base
+FLOW_INPUTS := rtl/phasegen.sv flow/run.sh flow/config.mk flow/phasegen.sdc flow/tracks.tcl flow/fastroute.tcl
+
+flow:
+	rm -rf build/flow
+	sh flow/run.sh
+
+# Generates the picture of the routed phase logic for the flow's document
+flow-png: doc/phase_flow.png
+
+doc/phase_flow.png: $(FLOW_RESULTS)/6_final.gds flow/png.py
+	$${PYTHON_EXE:-python3} flow/png.py $< $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp $@
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
+	rm -rf build/flow
+	sh flow/run.sh
 
 # Crossings outside CI: each block's short benches at the corners that the ranges allow.
 # Two extra corners with the passives against the transistors go in a scratch copy of
