@@ -16,13 +16,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
 
 # Port delays
-# Every input is asynchronous to clk. The delays still time the clears through to the
-# outputs and the release of each register (recovery and removal), which is stricter
-# than the synchronised release needs.
 set_input_delay -clock clk -max [expr {$clk_period * $port_share}] $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max [expr {$clk_period * $port_share}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
+
+# Asynchronous inputs
+# The four clears bear no relation to clk, so their hold and removal checks are dropped
+# and only the setup side keeps a bound. Timed against a zero minimum delay, hold repair
+# put delay gates into the clear of HOLD, which must act at once.
+set_false_path -hold -from $inputs
 
 # Derates
 set_timing_derate -early 0.95

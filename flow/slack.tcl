@@ -7,6 +7,10 @@ read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
 
+# OpenSTA leaves the clear-to-output arcs of the registers untimed unless told, and the
+# clears reach every output through them.
+set sta_preset_clear_arcs_enabled 1
+
 # Paths behind the figures
 set report $::env(REPORT)
 report_parasitic_annotation -report_unannotated > $report
