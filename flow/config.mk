@@ -31,10 +31,9 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks miss the cells' grid; these pitches match it.
+# The platform's tracks miss the cells' grid, so we make our own.
 export MAKE_TRACKS = $(PROJECT_HOME)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_HOME)/flow/fastroute.tcl
 
-# Fill
-# Fill cells only, without the kit's decap cells
+# Fill, without the kit's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
