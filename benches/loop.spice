@@ -25,7 +25,7 @@ XCin6 X d cap_cmim w=18.2u l=18.2u
 XCin7 X d cap_cmim w=18.2u l=18.2u
 XCin8 X d cap_cmim w=18.2u l=18.2u
 XCf X y cap_cmim w=18.2u l=18.2u
-XCg X y cap_cmim w=5.29u l=5.29u
+XCg X y cap_cmim w=5.1u l=5.1u
 XCfix X VSS cap_cmim w=3.45u l=3.45u
 XCtrim X VCM cap_cmim w=5.7u l=5.7u
 

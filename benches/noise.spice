@@ -17,7 +17,7 @@ XCin6 X D cap_cmim w=18.2u l=18.2u
 XCin7 X D cap_cmim w=18.2u l=18.2u
 XCin8 X D cap_cmim w=18.2u l=18.2u
 XCf X Y cap_cmim w=18.2u l=18.2u
-XCg X Y cap_cmim w=5.29u l=5.29u
+XCg X Y cap_cmim w=5.1u l=5.1u
 XCfix X BOT cap_cmim w=3.45u l=3.45u
 XCtrim X BOT cap_cmim w=5.7u l=5.7u
 

@@ -43,7 +43,7 @@ Vcfix nfix 0 DC 0 AC 1
 Xcfix nfix 0 cap_cmim w=3.45u l=3.45u
 Vcf nf 0 DC 0 AC 1
 Xcf nf 0 cap_cmim w=18.2u l=18.2u
-Xcg nf 0 cap_cmim w=5.29u l=5.29u
+Xcg nf 0 cap_cmim w=5.1u l=5.1u
 
 * Copy of the trim's capacitors (keep equal to spice/trim.spice). At code 0 the sign
 * bit's 32 units step from VCM to VSS with Cfix, so their step is designed too.

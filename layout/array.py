@@ -6,7 +6,7 @@ UNIT = 18.2  # Cu, 0.5 pF
 PITCH = 24.0
 GAP = PITCH - UNIT
 MARGIN = 0.6  # Metal5 bottom plate beyond the MIM
-CG = 5.29
+CG = 5.1
 CFIX = 3.45
 
 

@@ -3,7 +3,7 @@
 from layout.kit import Mos, Sheet, hline, via, vline, well_tie
 
 TRACK = 0.3
-CG = 5.29
+CG = 5.1
 CFIX = 3.45
 GATE_LINE = 0.2
 WEST, EAST = -2.5, 22.0

@@ -17,8 +17,9 @@ XCin8 X D cap_cmim w=18.2u l=18.2u
 XCf X Y cap_cmim w=18.2u l=18.2u
 
 * Gain padding
-* Cg (42.8 fF) sets Cin/(Cf+Cg) to 7.369, the diode bench's least-squares slope fit at tt.
-XCg X Y cap_cmim w=5.29u l=5.29u
+* Cg (39.8 fF) sets Cin/(Cf+Cg) to 7.411, 0.55% above the diode bench's least-squares slope fit
+* at tt, which balances the error after trim between -20 and 110 C.
+XCg X Y cap_cmim w=5.1u l=5.1u
 
 * Fixed step
 * Cfix (18.4 fF) steps its bottom plate from VCM to VSS at the amplify edge, and with the
