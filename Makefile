@@ -5,7 +5,7 @@ RTL := rtl/phasegen.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean
+.PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean idd-sweep settle-curve plots
 
 all: rtl gds
 
@@ -87,3 +87,23 @@ crossings: rtl gds $(CROSSINGS)/oshtrim.toml
 	    tail -n 40 $(CROSSINGS)/$$bench-$$corner.log; \
 	  done; \
 	done
+
+# Supply current against temperature, outside CI. Each run is about 7 minutes on one core,
+# so run it as make -j 2 idd-sweep. A missed row makes signoff sim exit non-zero at the
+# corners where the supply row does not apply, so the exit status is kept in the log and
+# the collector judges the figure itself.
+IDD := build/idd
+IDD_CORNERS := tt slow fast
+IDD_TEMPS := -20 30 70 110
+IDD_LOGS := $(foreach corner,$(IDD_CORNERS),$(foreach temp,$(IDD_TEMPS),$(IDD)/$(corner)-$(temp).log))
+
+$(IDD)/%.log: $(BUILD)/phasegen.vvp build/gds/core.gds
+	mkdir -p $(IDD)
+	stem=$*; corner=$${stem%%-*}; temp=$${stem#*-}; \
+	{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/oshtrim.toml chain --corner $$corner --at temp=$$temp -j 1 \
+	    --out $(IDD)/$$stem 2>&1; echo "exit $$?"; } > $@.part
+	mv $@.part $@
+
+idd-sweep: $(IDD_LOGS)
+	python3 doc/results/collect_idd.py $(IDD) doc/results/idd_temperature.csv
