@@ -107,3 +107,18 @@ $(IDD)/%.log: $(BUILD)/phasegen.vvp build/gds/core.gds
 
 idd-sweep: $(IDD_LOGS)
 	python3 doc/results/collect_idd.py $(IDD) doc/results/idd_temperature.csv
+
+# Settling curve at slow for the datasheet, from the settle bench's VOUT record
+settle-curve: $(BUILD)/phasegen.vvp build/gds/core.gds
+	{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/oshtrim.toml settle --corner slow -j 1 --out build/settle-curve 2>&1; \
+	  echo "exit $$?"; } > build/settle-curve.log
+	python3 doc/results/settle_curve.py build/settle-curve.log build/settle-curve doc/results/settle_slow.csv
+
+# Datasheet curves from doc/results. The trim transfer needs the model's parameter file.
+plots:
+	status=0; \
+	python3 doc/results/trim_transfer.py doc/results/model_params_tt.txt \
+	  doc/results/trim_transfer.csv || status=1; \
+	python3 doc/plots.py || status=1; \
+	exit $$status

@@ -60,5 +60,17 @@ if (final > 0) & (early > 0)
   let drift = (final - early) * 1000
   echo "drift_mv = $&drift"
 end
+
+* VOUT over amplify and hold into the run folder, for the datasheet's curve
+let npoints = length(time)
+let first = floor(mean(time lt 18u) * npoints + 0.5)
+let last = floor(mean(time le 22u) * npoints + 0.5) - 1
+let tcut = time[first,last]
+let vcut = v(vout)[first,last]
+setplot new
+let tcut = tran1.tcut
+let vout = tran1.vcut
+setscale tcut
+wrdata settle_vout.txt vout
 .endc
 .end
