@@ -195,6 +195,7 @@ def noise(results, output):
     bars = axes.bar(labels, [values[term] for term in terms], color=colours)
     axes.bar_label(bars, fmt="%.3f", fontsize=8)
     axes.axhline(0.5, color="black", linestyle="--", linewidth=0.8, label="0.5 mV")
+    axes.set_ylim(0, 0.6)
     axes.set_ylabel("sampled noise at VOUT, rms (mV)")
     axes.set_title("tt, estimated from .noise", fontsize=9)
     axes.legend(fontsize=8, loc="upper left")

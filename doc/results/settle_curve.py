@@ -81,7 +81,7 @@ def main(argv):
         return 1
 
     lines = [f"# {COMMAND}, commit {commit} (make settle-curve), code 0, extracted core",
-             f"# final {final * 1e3:.3f} mV at {READ_US} us, settle_us = {settle_us:.4f}",
+             f"# VOUT {final * 1e3:.3f} mV at {READ_US} us, settle_us = {settle_us:.4f}",
              "time_us,vout_minus_final_mv"]
     lines += [f"{t:.3f},{e:.4f}" for t, e in zip(grid_us, error_mv)]
     output.write_text("\n".join(lines) + "\n")
