@@ -6,12 +6,12 @@ hands the die's shared monitor ADC a held voltage proportional to absolute tempe
 
    VOUT = VCM + 8 (kT/q) ln 8, or 1.434 mV/K above the VCM pin,
 
-which is 363 mV above VCM at -20 C and 549 mV above it at 110 C. One npn13G2 diode is fed in turn
-by eight units and by one unit of a PTAT current, and a correlated-double-sampling switched-capacitor
+which is 363 mV above VCM at -20 C and 549 mV above it at 110 C. One npn13G2 diode is fed in turn by
+eight units and by one unit of a PTAT current, and a correlated-double-sampling switched-capacitor
 amplifier multiplies the difference of the two base-emitter voltages and holds it. The op-amp's
-offset and the diode's absolute voltage cancel in the sampling. What is left at 30 C is removed by
-a 6-bit capacitive trim, set once from a tester reading at 30 C. A conversion takes four periods of
-a 500 kHz clock, and the ADC samples VOUT on the falling edge of HOLD.
+offset and the diode's absolute voltage cancel in the sampling. What is left at 30 C is removed by a
+6-bit capacitive trim, set once from a tester reading at 30 C. A conversion takes four periods of a
+500 kHz clock, and the ADC samples VOUT on the falling edge of HOLD.
 
 Block diagram
 -------------
@@ -26,9 +26,10 @@ Block diagram
     CLK, RST_N, EN ──> phase logic ──> drivers ──> switches
                             └────────> HOLD            VCM ── 30 pF ── VSS
 
-The bias and the front end feed the diode. The core (Cin, Cf with its padding, Cfix, the trim
-array, the switches, their drivers and the op-amp) is the drawn part of the macro. The phase logic
-is SystemVerilog, co-simulated in ngspice through d_cosim with the kit's standard cells behind it.
+The bias sets the front end's current, and the front end feeds the diode. The core (Cin, Cf with its
+padding, Cfix, the trim array, the switches, their drivers and the op-amp) is the drawn part of the
+macro. The phase logic is SystemVerilog, co-simulated in ngspice through d_cosim with the kit's
+standard cells behind it.
 
 Pins
 ----
@@ -117,10 +118,10 @@ Electrical characteristics
 --------------------------
 
 The typical column is the tt corner (tt MOS, 1.2 V, 30 C). Min and max are taken over tt, slow (ss,
-1.08 V, -20 C, wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs passives and HBT). Every
-figure comes from the clean-clone CI run of commit 8b4d8d0 unless its row says otherwise. In the
-source column, extracted means the drawn core from its extraction (capacitance only) with the bias
-and front end as schematics.
+1.08 V, -20 C, wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs passives and HBT). The last
+column names each row's testbench and its run, where CI 8b4d8d0 is the clean-clone CI run
+(``.ci/run``) of commit 8b4d8d0. In the source column, extracted means the drawn core from its
+extraction (capacitance only) with the bias and front end as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +134,7 @@ and front end as schematics.
      - Unit
      - Limit
      - Source
-     - Testbench
+     - Testbench and run
    * - Held output above VCM, code 0, at the corner's temperature
      - 363.13
      - 433.52
@@ -141,7 +142,7 @@ and front end as schematics.
      - mV
      -
      - extracted
-     - chain
+     - chain, CI 8b4d8d0
    * - Error before trim, code 0, against 8(kT/q)ln8
      - -1.13
      - -1.06
@@ -149,7 +150,7 @@ and front end as schematics.
      - mV
      - -12.4 to 12.8
      - extracted
-     - chain
+     - chain, CI 8b4d8d0
    * - Error after trim at -20 C
      - 0.96
      - 0.98
@@ -157,7 +158,7 @@ and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim
+     - trim, CI 8b4d8d0
    * - Error after trim at 30 C
      - 0.08
      - 0.08
@@ -165,7 +166,7 @@ and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim
+     - trim, CI 8b4d8d0
    * - Error after trim at 110 C
      - 0.27
      - 0.27
@@ -173,7 +174,7 @@ and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim
+     - trim, CI 8b4d8d0
    * - Trim step a code, codes -32 and +31 against 0, slow, 30 mismatch samples
      - 0.3985
      -
@@ -181,7 +182,7 @@ and front end as schematics.
      - mV
      - 0.38 to 0.42
      - extracted
-     - step
+     - step, CI 8b4d8d0
    * - Trim code from the 30 C reading
      - 3
      - 3
@@ -189,7 +190,7 @@ and front end as schematics.
      -
      - -32 to 31
      - extracted
-     - trim
+     - trim, CI 8b4d8d0
    * - Supply current, mean over a conversion
      - 36.4
      - 49.0
@@ -197,7 +198,7 @@ and front end as schematics.
      - uA
      - 50 at tt
      - extracted
-     - chain
+     - chain, CI 8b4d8d0
    * - Hold pedestal before trim
      - **0.956**
      - **1.032**
@@ -205,7 +206,7 @@ and front end as schematics.
      - mV
      - ±2 (stretch ±0.5)
      - extracted
-     - pedestal
+     - pedestal, CI 8b4d8d0
    * - Output offset sigma before trim, 30 mismatch samples
      -
      - 0.91
@@ -213,7 +214,7 @@ and front end as schematics.
      - mV
      - 3
      - extracted
-     - offset
+     - offset, CI 8b4d8d0
    * - Settling to 0.25 mV after the amplify edge, code 0
      - 0.83
      - 1.02
@@ -221,7 +222,7 @@ and front end as schematics.
      - us
      - 1.5 at slow
      - extracted
-     - settle
+     - settle, CI 8b4d8d0
    * - Settling at codes -32, -1 and +31, slow
      - 1.23
      -
@@ -229,7 +230,7 @@ and front end as schematics.
      - us
      - 1.5
      - extracted
-     - settle
+     - settle, CI 8b4d8d0
    * - Held output move from 1.5 us after the amplify edge to HOLD's fall
      - -0.132
      - -0.054
@@ -237,7 +238,7 @@ and front end as schematics.
      - mV
      - ±0.25
      - extracted
-     - settle
+     - settle, CI 8b4d8d0
    * - Sampled output noise, rms, estimated from .noise
      -
      - 0.491
@@ -245,7 +246,7 @@ and front end as schematics.
      - mV
      - 0.5 at tt
      - schematic
-     - noise
+     - noise, CI 8b4d8d0
    * - Output move under 20 mV peak supply ripple, 0.1 to 10 MHz
      -
      - 0.631
@@ -253,7 +254,7 @@ and front end as schematics.
      - mV
      - 0.72 at tt
      - extracted
-     - ripple
+     - ripple, CI 8b4d8d0
    * - Held output with a 1 kOhm VCM source, against 10 kOhm
      -
      - -0.035
@@ -261,7 +262,7 @@ and front end as schematics.
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm
+     - vcm, CI 8b4d8d0
    * - Held output with a 30 kOhm VCM source, against 10 kOhm
      -
      - 0.321
@@ -269,7 +270,7 @@ and front end as schematics.
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm
+     - vcm, CI 8b4d8d0
    * - Shared ADC precharged to 0 V or VDD, against a fixed load
      - -0.096
      - 0.022
@@ -277,7 +278,7 @@ and front end as schematics.
      - mV
      - ±0.25 at tt
      - extracted
-     - chain
+     - chain, CI 8b4d8d0
    * - Output move within 100 ns of HOLD's fall when RST_N or EN falls in HOLD
      - 0.056
      - 0.089
@@ -285,7 +286,7 @@ and front end as schematics.
      - mV
      - 0.25
      - extracted
-     - abort
+     - abort, CI 8b4d8d0
    * - Delay from HOLD's fall to the switches and the bias after RST_N or EN falls
      - 206
      - 236
@@ -293,7 +294,7 @@ and front end as schematics.
      - ns
      - at least 100
      - extracted
-     - abort
+     - abort, CI 8b4d8d0
    * - Bias start-up after a supply ramp, worst of three cases
      - 11.0
      - 11.0
@@ -301,7 +302,7 @@ and front end as schematics.
      - us
      - 20
      - extracted
-     - startup
+     - startup, CI 8b4d8d0
    * - Op-amp phase margin, worse configuration
      - 76.1
      - 76.1
@@ -309,7 +310,7 @@ and front end as schematics.
      - deg
      - at least 55
      - schematic
-     - loop
+     - loop, CI 8b4d8d0
    * - Op-amp open-loop gain
      - 76.7
      - 81.9
@@ -317,7 +318,7 @@ and front end as schematics.
      - dB
      -
      - schematic
-     - loop
+     - loop, CI 8b4d8d0
    * - Op-amp open-loop gain, VOUT at 0.90 V, 110 C, 1.08 V, ss and ff
      - **48.3**
      -
@@ -325,7 +326,7 @@ and front end as schematics.
      - dB
      - at least 74
      - schematic
-     - loop
+     - loop, CI 8b4d8d0
    * - Mirror saturation margin, slow
      - 155
      -
@@ -333,7 +334,7 @@ and front end as schematics.
      - mV
      - at least 0
      - schematic
-     - headroom
+     - headroom, CI 8b4d8d0
    * - Model held output against the transistors at 30 C
      - see the results table in README
      -
