@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all rtl gds rules test test-rtl test-python signoff check chain crossings clean flow flow-png \
-	model-params model-sweep model-draws
+	model-params model-sweep model-draws idd-sweep settle-curve plots
 
 all: rtl gds
 
@@ -142,3 +142,38 @@ model-draws: rtl
 	python3 analysis/model_sweep.py draws doc/results/model_params_tt.txt --count 1000 \
 	  --offset-sigma-mv $(OFFSET_SIGMA_MV) --step-sigma $(STEP_SIGMA_MV) \
 	  --out doc/results/model_draws_tt.csv | tee doc/results/model_draws_tt.txt
+
+# Supply current against temperature, outside CI. Each run is about 7 minutes on one core,
+# so run it as make -j 2 idd-sweep. A missed row makes signoff sim exit non-zero at the
+# corners where the supply row does not apply, so the exit status is kept in the log and
+# the collector judges the figure itself.
+IDD := build/idd
+IDD_CORNERS := tt slow fast
+IDD_TEMPS := -20 30 70 110
+IDD_LOGS := $(foreach corner,$(IDD_CORNERS),$(foreach temp,$(IDD_TEMPS),$(IDD)/$(corner)-$(temp).log))
+
+$(IDD)/%.log: $(BUILD)/phasegen.vvp build/gds/core.gds
+	mkdir -p $(IDD)
+	stem=$*; corner=$${stem%%-*}; temp=$${stem#*-}; \
+	{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/oshtrim.toml chain --corner $$corner --at temp=$$temp -j 1 \
+	    --out $(IDD)/$$stem 2>&1; echo "exit $$?"; } > $@.part
+	mv $@.part $@
+
+idd-sweep: $(IDD_LOGS)
+	python3 doc/results/collect_idd.py $(IDD) doc/results/idd_temperature.csv
+
+# Settling curve at slow for the datasheet, from the settle bench's VOUT record
+settle-curve: $(BUILD)/phasegen.vvp build/gds/core.gds
+	{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/oshtrim.toml settle --corner slow -j 1 --out build/settle-curve 2>&1; \
+	  echo "exit $$?"; } > build/settle-curve.log
+	python3 doc/results/settle_curve.py build/settle-curve.log build/settle-curve doc/results/settle_slow.csv
+
+# Datasheet curves from doc/results. The trim transfer needs the model's parameter file.
+plots:
+	status=0; \
+	python3 doc/results/trim_transfer.py doc/results/model_params_tt.txt \
+	  doc/results/trim_transfer.csv || status=1; \
+	python3 doc/plots.py || status=1; \
+	exit $$status
