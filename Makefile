@@ -59,7 +59,7 @@ signoff: rtl gds
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test gds rules signoff
+check: test gds rules plots signoff
 
 # The whole chain at the typical corner
 chain: rtl

@@ -2,7 +2,7 @@
 # Icarus benches of the phase logic, built and run in the bench's own folder
 set -u
 root=$(pwd)
-params=${MODEL_PARAMS:-tests/cases/model_params_example.txt}
+params=${MODEL_PARAMS:-doc/results/model_params_slow.txt}
 case $params in /*) ;; *) params=$root/$params ;; esac
 cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 

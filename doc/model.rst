@@ -87,17 +87,17 @@ everything the bench reads), extracted core, 30 C, code 0:
      - 435.91 mV
      - -0.0095 mV
    * - slow
-     - SLOW_GAIN
-     - SLOW_STEP
-     - SLOW_MODEL
-     - SLOW_CHAIN
-     - SLOW_ERROR
+     - 7.3852
+     - 0.40216 mV
+     - 436.04 mV
+     - 435.97 mV
+     - 0.0725 mV
    * - fast
-     - FAST_GAIN
-     - FAST_STEP
-     - FAST_MODEL
-     - FAST_CHAIN
-     - FAST_ERROR
+     - 7.3802
+     - 0.40119 mV
+     - 435.44 mV
+     - 435.54 mV
+     - -0.1041 mV
 
 The specification's 1 mV holds at every corner. CI runs the same bench and its figures are in
 README.
@@ -120,7 +120,39 @@ Runs too long for CI use the model, as make targets whose results are kept in do
    * - ``make model-draws``
      - the same trim procedure over 1000 draws of the tt parameters (model_draws_tt.csv)
 
-SWEEP_RESULTS
+The sweep of those parameter files gives the error after trim below, with the transistors'
+trim bench at -20, 30 and 110 C beside it (``signoff sim signoff/oshtrim.toml trim`` on the
+scratch copy named in the note on the error after trim at -20 C, extracted core). The model's
+30 C reading of each corner lands on the same code as the transistors' but at slow, where it
+reads 0.07 mV higher and rounds to -4 against -3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - model, -20 to 110 C
+     - model at -20 / 30 / 110 C
+     - transistors at -20 / 30 / 110 C
+   * - tt
+     - -3
+     - 0.06 to 0.82 C
+     - 0.68 / 0.08 / 0.82 C
+     - 0.70 / 0.07 / 0.70 C
+   * - slow
+     - -4
+     - -0.12 to 0.65 C
+     - 0.48 / -0.10 / 0.65 C
+     - 0.67 / 0.11 / 0.73 C
+   * - fast
+     - -2
+     - 0.01 to 0.75 C
+     - 0.65 / 0.04 / 0.75 C
+     - 0.81 / 0.14 / 0.82 C
+
+The model and the transistors agree within 0.2 C at every point that they read with the same
+code. At slow the model's code is one step (0.28 C) lower. The error is largest at the two
+ends and least near 40 C, the diode's curvature after the gain is set to balance the ends.
 
 The draws put the whole output offset spread of the mismatch run (0.913 mV sigma at tt, 30
 samples, clean-clone CI run of commit 8b4d8d0) on the mirror ratio, whose error grows with
@@ -128,7 +160,39 @@ temperature, and the step bench's spread at slow (0.00065 mV sigma a code) on th
 is the worst split for the error after trim, since a constant offset trims out at every
 temperature.
 
-DRAW_RESULTS
+``make model-draws`` on the tt parameter file above (seed 1) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - mean
+     - sigma
+     - worst
+     - beyond 1 C
+     - beyond 2.5 C
+   * - -20 C
+     - 0.59 C
+     - 0.14 C
+     - 1.00 C
+     - 0
+     - 0
+   * - 45 C
+     - -0.02 C
+     - 0.09 C
+     - -0.22 C
+     - 0
+     - 0
+   * - 110 C
+     - 0.73 C
+     - 0.20 C
+     - 1.42 C
+     - 93
+     - 0
+
+Every draw was trimmed (codes -12 to +5), and none misses the 2.5 C row. With the mirror's
+spread counted this way, 93 of the 1000 miss the 1 C stretch at 110 C, where the ratio error
+has grown most since the trim.
 
 What the model leaves out
 -------------------------

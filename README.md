@@ -126,20 +126,34 @@ unit and the op-amp's current).
 ## Using it
 
 The macro needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3
-with numpy, scipy and pytest (`python3 -m pip install numpy scipy pytest`), and `signoff`, the
-project's sign-off command. On a fresh machine two commands cover daily use:
+with numpy, scipy, pytest and matplotlib (`python3 -m pip install numpy scipy pytest klayout
+matplotlib`), OpenROAD-flow-scripts under `$FLOW_HOME` for the phase logic's flow, and `signoff`,
+the project's sign-off command. On a fresh machine two commands cover daily use:
 
 ```
 make chain    # builds the phase logic, runs the whole chain at tt, prints held_mv and error_mv
-make test     # builds the phase logic, runs the Icarus reset test and the Python tests
+make test     # builds the phase logic and the model, runs the Icarus benches and the Python tests
 ```
 
 `make gds` draws the core into build/gds/core.gds (never committed), `make rules` runs our own
 LU.b and wide-metal spacing script on it, and `make crossings` runs each block's short benches at
-the corner crossings outside CI (see doc/crossings.rst).
+the corner crossings outside CI (see doc/crossings.rst). `make flow` takes the phase logic through
+the stock OpenROAD flow (doc/phase_flow.rst).
 
-`.ci/run` installs the packages, runs `make check` (the tests, the core's GDS and our own rule
-script, then `signoff run` on each configuration in signoff/) and prints the pending list. One bench at one corner is run with
+Longer runs outside CI keep their results in doc/results:
+
+| target | run |
+|---|---|
+| `make model-params` | the model bench at tt, slow and fast; copies each parameter file |
+| `make model-sweep` | the trimmed model from -20 to 110 C in 1 C steps at each corner |
+| `make model-draws` | the trim procedure over 1000 draws of the model's parameters |
+| `make -j 2 idd-sweep` | the chain at four temperatures at each corner, for the supply current |
+| `make settle-curve` | the settle bench at slow, for the datasheet's settling curve |
+| `make plots` | the datasheet's PNGs from doc/results (doc/plots.py) |
+
+`.ci/run` installs the packages, runs `make check` (the tests, the core's GDS, our own rule
+script, the datasheet's plots, then `signoff run` on each configuration in signoff/) and prints
+the pending list. One bench at one corner is run with
 `signoff sim signoff/oshtrim.toml BENCH --corner tt`.
 
 ## Sign-off
@@ -155,10 +169,11 @@ part of the specification not built yet, and is not a sign-off.
 |---|---|
 | spice/ | one subcircuit a file: bias, frontend, opamp, driver, trim, core, macro and the top level oshtrim; bias, frontend and core are the cells that signoff lists |
 | layout/ | the drawn core: a klayout.db script a block (array, switches, drivers, trim, opamp) placed and wired by core.py; rules.py, our own LU.b and wide-metal spacing check; png.py for the picture |
-| rtl/ | phasegen.sv, the phase logic, and its d_cosim shell |
-| tb/ | Icarus reset test of the phase logic |
+| rtl/ | phasegen.sv, the phase logic, its d_cosim shell, and oshtrim_model.sv, the real-number model |
+| tb/ | the Icarus reset test, the self-checking phase bench around the model, and the model's temperature sweep |
+| flow/ | the phase logic's OpenROAD flow: script, configuration, constraints and slack report |
 | benches/ | ngspice decks and command benches, one for each figure |
-| analysis/ | the charge-injection analysis, the noise integration and the trim-code calculation |
-| tests/ | pytest tests of the analysis, the bench copies and the rule script; tests/cases holds their inputs; tests/faults the planted faults, patches that a fault run applies to a copy |
+| analysis/ | the charge-injection analysis, the noise integration, the trim-code calculation, the model's parameter fits and its sweeps |
+| tests/ | pytest tests of the analysis, the bench copies, the rule script, the model and the plot script; tests/cases holds their inputs; tests/faults the planted faults, patches that a fault run applies to a copy |
 | signoff/ | oshtrim.toml (the macro) and core.toml (the drawn core alone), their locked limits, and the pending list |
-| doc/ | the design review, the corner crossings, the core's picture and one note for each design failure, with its cause and fix |
+| doc/ | the datasheet, the model, the phase flow, the design review, the corner crossings, the curves and the core's picture, recorded results in doc/results, and one note for each design failure, with its cause and fix |
