@@ -10,7 +10,8 @@ status=0
 failures=0
 unknowns=0
 
-# Runs one bench into NAME.log and shows the log without its figure lines
+# Runs one bench into NAME.log and shows its failed checks and summary. A bench that ends
+# without its summary shows its whole log.
 run() {
   name=$1
   top=$2
@@ -19,12 +20,16 @@ run() {
   if iverilog -g2012 -o "$name.vvp" -s "$top" "$@" > "$name.log" 2>&1; then
     vvp -n "$name.vvp" ${plusarg:+"$plusarg"} >> "$name.log" 2>&1 || true
   fi
-  grep -v -e '^failures = ' -e '^unknown_outputs = ' "$name.log"
+  if grep -q -e ' checks, [0-9]* failures, ' "$name.log"; then
+    grep -e '^FAIL ' -e '^UNKNOWN ' -e ' checks, [0-9]* failures, ' "$name.log" || true
+  else
+    cat "$name.log" >&2
+  fi
 }
 
 # A bench stops with $fatal after its summary when a check failed, so its counts are the
-# figures. One that ends without its summary (a build error, a bad parameter file, a crash)
-# counts as one failure and fails the run.
+# figures and the stop stays in its log. One that ends without its summary (a build error,
+# a bad parameter file, a crash) counts as one failure and fails the run.
 add() {
   if [ $# -eq 2 ]; then
     failures=$((failures + $1))
