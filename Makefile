@@ -124,8 +124,8 @@ crossings: rtl gds $(CROSSINGS)/oshtrim.toml
 # mismatch run's output offset sigma at tt and the step spread the step bench's sigma at
 # slow, both from the clean-clone CI run named in README.
 MODEL_RUNS := build/model
-OFFSET_SIGMA_MV ?= 0.913
-STEP_SIGMA_MV ?= 0.00065
+OFFSET_SIGMA_MV ?= 0.838
+STEP_SIGMA_MV ?= 0.0007
 
 model-params: rtl gds
 	mkdir -p $(MODEL_RUNS) doc/results

@@ -154,9 +154,10 @@ The model and the transistors agree within 0.2 C at every point that they read w
 code. At slow the model's code is one step (0.28 C) lower. The error is largest at the two
 ends and least near 40 C, the diode's curvature after the gain is set to balance the ends.
 
-The draws put the whole output offset spread of the mismatch run (0.913 mV sigma at tt, 30
-samples, clean-clone CI run of commit 8b4d8d0) on the mirror ratio, whose error grows with
-temperature, and the step bench's spread at slow (0.00065 mV sigma a code) on the step. That
+The draws put the whole output offset spread of the mismatch run (0.838 mV sigma at tt, 30
+samples, clean-clone CI run of commit cf10b44) on the mirror ratio, whose error grows with
+temperature, and the step bench's spread at slow in the same run (0.0007 mV sigma a code) on
+the step. That
 is the worst split for the error after trim, since a constant offset trims out at every
 temperature.
 
@@ -172,27 +173,27 @@ temperature.
      - beyond 1 C
      - beyond 2.5 C
    * - -20 C
-     - 0.59 C
-     - 0.14 C
+     - 0.58 C
+     - 0.13 C
      - 1.00 C
-     - 0
+     - 1
      - 0
    * - 45 C
-     - -0.02 C
+     - -0.03 C
      - 0.09 C
      - -0.22 C
      - 0
      - 0
    * - 110 C
-     - 0.73 C
-     - 0.20 C
-     - 1.42 C
-     - 93
+     - 0.72 C
+     - 0.18 C
+     - 1.36 C
+     - 58
      - 0
 
-Every draw was trimmed (codes -12 to +5), and none misses the 2.5 C row. With the mirror's
-spread counted this way, 93 of the 1000 miss the 1 C stretch at 110 C, where the ratio error
-has grown most since the trim.
+Every draw was trimmed (codes -11 to +4), and none misses the 2.5 C row. With the mirror's
+spread counted this way, 58 of the 1000 miss the 1 C stretch at 110 C and one at -20 C, where
+the ratio error has grown most since the trim.
 
 What the model leaves out
 -------------------------
