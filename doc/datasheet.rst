@@ -119,8 +119,8 @@ Electrical characteristics
 
 The typical column is the tt corner (tt MOS, 1.2 V, 30 C). Min and max are taken over tt, slow (ss,
 1.08 V, -20 C, wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs passives and HBT). The last
-column names each row's testbench and its run, where CI 8b4d8d0 is the clean-clone CI run
-(``.ci/run``) of commit 8b4d8d0. In the source column, extracted means the drawn core from its
+column names each row's testbench and its run, where CI 808388b is the clean-clone CI run
+(``.ci/run``) of commit 808388b. In the source column, extracted means the drawn core from its
 extraction (capacitance only) with the bias and front end as schematics.
 
 .. list-table::
@@ -136,61 +136,61 @@ extraction (capacitance only) with the bias and front end as schematics.
      - Source
      - Testbench and run
    * - Held output above VCM, code 0, at the corner's temperature
-     - 363.13
-     - 433.52
-     - 548.13
+     - 365.13
+     - 435.91
+     - 551.15
      - mV
      -
      - extracted
-     - chain, CI 8b4d8d0
+     - chain, CI 808388b
    * - Error before trim, code 0, against 8(kT/q)ln8
-     - -1.13
-     - -1.06
-     - 0.23
+     - 1.33
+     - 1.33
+     - 2.23
      - mV
      - -12.4 to 12.8
      - extracted
-     - chain, CI 8b4d8d0
+     - chain, CI 808388b
    * - Error after trim at -20 C
-     - 0.96
-     - 0.98
-     - **1.05**
+     - 0.67
+     - 0.70
+     - 0.81
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 8b4d8d0
+     - trim, CI 808388b
    * - Error after trim at 30 C
-     - 0.08
-     - 0.08
-     - 0.13
+     - 0.07
+     - 0.07
+     - 0.14
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 8b4d8d0
+     - trim, CI 808388b
    * - Error after trim at 110 C
-     - 0.27
-     - 0.27
-     - 0.34
+     - 0.70
+     - 0.70
+     - 0.82
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 8b4d8d0
+     - trim, CI 808388b
    * - Trim step a code, codes -32 and +31 against 0, slow, 30 mismatch samples
-     - 0.3985
-     -
-     - 0.4011
+     - 0.4004
+     - 
+     - 0.4035
      - mV
      - 0.38 to 0.42
      - extracted
-     - step, CI 8b4d8d0
+     - step, CI 808388b
    * - Trim code from the 30 C reading
-     - 3
-     - 3
-     - 4
+     - -3
+     - -3
+     - -2
      -
      - -32 to 31
      - extracted
-     - trim, CI 8b4d8d0
+     - trim, CI 808388b
    * - Supply current, mean over a conversion
      - 36.4
      - 49.0
@@ -198,23 +198,23 @@ extraction (capacitance only) with the bias and front end as schematics.
      - uA
      - 50 at tt
      - extracted
-     - chain, CI 8b4d8d0
+     - chain, CI 808388b
    * - Hold pedestal before trim
-     - **0.956**
-     - **1.032**
-     - **1.217**
+     - **0.961**
+     - **1.038**
+     - **1.224**
      - mV
      - ±2 (stretch ±0.5)
      - extracted
-     - pedestal, CI 8b4d8d0
+     - pedestal, CI 808388b
    * - Output offset sigma before trim, 30 mismatch samples
-     -
-     - 0.91
-     -
+     - 
+     - 0.84
+     - 
      - mV
      - 3
      - extracted
-     - offset, CI 8b4d8d0
+     - offset, CI 808388b
    * - Settling to 0.25 mV after the amplify edge, code 0
      - 0.83
      - 1.02
@@ -222,39 +222,39 @@ extraction (capacitance only) with the bias and front end as schematics.
      - us
      - 1.5 at slow
      - extracted
-     - settle, CI 8b4d8d0
+     - settle, CI 808388b
    * - Settling at codes -32, -1 and +31, slow
-     - 1.23
-     -
+     - 1.24
+     - 
      - 1.25
      - us
      - 1.5
      - extracted
-     - settle, CI 8b4d8d0
+     - settle, CI 808388b
    * - Held output move from 1.5 us after the amplify edge to HOLD's fall
-     - -0.132
+     - -0.133
      - -0.054
-     - 0.019
+     - 0.020
      - mV
      - ±0.25
      - extracted
-     - settle, CI 8b4d8d0
+     - settle, CI 808388b
    * - Sampled output noise, rms, estimated from .noise
-     -
-     - 0.491
-     -
+     - 
+     - 0.493
+     - 
      - mV
      - 0.5 at tt
      - schematic
-     - noise, CI 8b4d8d0
+     - noise, CI 808388b
    * - Output move under 20 mV peak supply ripple, 0.1 to 10 MHz
-     -
-     - 0.631
-     -
+     - 
+     - 0.634
+     - 
      - mV
      - 0.72 at tt
      - extracted
-     - ripple, CI 8b4d8d0
+     - ripple, CI 808388b
    * - Held output with a 1 kOhm VCM source, against 10 kOhm
      -
      - -0.035
@@ -262,31 +262,31 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm, CI 8b4d8d0
+     - vcm, CI 808388b
    * - Held output with a 30 kOhm VCM source, against 10 kOhm
-     -
-     - 0.321
-     -
+     - 
+     - 0.325
+     - 
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm, CI 8b4d8d0
+     - vcm, CI 808388b
    * - Shared ADC precharged to 0 V or VDD, against a fixed load
-     - -0.096
-     - 0.022
-     - 0.057
+     - -0.097
+     - 0.021
+     - 0.058
      - mV
      - ±0.25 at tt
      - extracted
-     - chain, CI 8b4d8d0
+     - chain, CI 808388b
    * - Output move within 100 ns of HOLD's fall when RST_N or EN falls in HOLD
      - 0.056
-     - 0.089
-     - 0.198
+     - 0.088
+     - 0.199
      - mV
      - 0.25
      - extracted
-     - abort, CI 8b4d8d0
+     - abort, CI 808388b
    * - Delay from HOLD's fall to the switches and the bias after RST_N or EN falls
      - 206
      - 236
@@ -294,7 +294,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - ns
      - at least 100
      - extracted
-     - abort, CI 8b4d8d0
+     - abort, CI 808388b
    * - Bias start-up after a supply ramp, worst of three cases
      - 11.0
      - 11.0
@@ -302,15 +302,15 @@ extraction (capacitance only) with the bias and front end as schematics.
      - us
      - 20
      - extracted
-     - startup, CI 8b4d8d0
+     - startup, CI 808388b
    * - Op-amp phase margin, worse configuration
-     - 76.1
-     - 76.1
-     - 76.7
+     - 76.4
+     - 76.4
+     - 77.0
      - deg
      - at least 55
      - schematic
-     - loop, CI 8b4d8d0
+     - loop, CI 808388b
    * - Op-amp open-loop gain
      - 76.7
      - 81.9
@@ -318,7 +318,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - dB
      -
      - schematic
-     - loop, CI 8b4d8d0
+     - loop, CI 808388b
    * - Op-amp open-loop gain, VOUT at 0.90 V, 110 C, 1.08 V, ss and ff
      - **48.3**
      -
@@ -326,7 +326,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - dB
      - at least 74
      - schematic
-     - loop, CI 8b4d8d0
+     - loop, CI 808388b
    * - Mirror saturation margin, slow
      - 155
      -
@@ -334,23 +334,55 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - at least 0
      - schematic
-     - headroom, CI 8b4d8d0
-   * - Model held output against the transistors at 30 C
-     - see the results table in README
-     -
-     -
+     - headroom, CI 808388b
+   * - Model held output minus the transistors', 30 C, code 0
+     - -0.104
+     - -0.009
+     - 0.072
      - mV
      - ±1
-     - model
-     - model
-   * - Phase logic: self-checking bench, reset test, flow and slack
-     - see the results table in README
+     - model against extracted
+     - model, CI 808388b
+   * - Failed checks of the phase bench around the model and of the reset test
+     -
+     - 0
      -
      -
-     -
-     -
+     - 0
      - RTL
-     - phase_bench, phase_flow
+     - phase_bench, CI 808388b
+   * - Outputs unknown after reset
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL
+     - phase_bench, CI 808388b
+   * - Routing violations of the phase logic
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed
+     - phase_flow, CI 808388b
+   * - Worst setup slack, slow and fast flow corners, 5% derate
+     - 598.49
+     -
+     - 599.26
+     - ns
+     - at least 0
+     - routed
+     - phase_flow, CI 808388b
+   * - Worst hold slack, slow and fast flow corners, 5% derate
+     - 0.135
+     -
+     - 0.391
+     - ns
+     - at least 0
+     - routed
+     - phase_flow, CI 808388b
 
 Figures in bold miss their row (see Limitations). The error figures are temperature errors after
 each corner is trimmed from its own 30 C reading.
@@ -359,7 +391,8 @@ The specification bounds the supply current at tt (30 C) alone. The current rise
 temperature, as the PTAT bias does. At tt it is 41.4 uA at -20 C and 61.8 uA at 110 C, and it
 passes 50 uA near 37 C. Over the three corners and the whole range it spans 36.4 uA (slow, -20 C)
 to 71.9 uA (fast, 110 C), from ``make -j 2 idd-sweep`` on commit 2ad1717, whose circuits and
-benches are those of 8b4d8d0.
+benches are those of 8b4d8d0. That run predates the Cg of commit 3bd51ef, which changes the
+gain by 0.55% and leaves the bias and its current alone.
 
 The start-up figure is the worst of a 1 us supply ramp, a 100 us ramp and a 1 us EN pulse, with
 three whole macros on the bias lines.
@@ -429,9 +462,9 @@ Each part is trimmed once, at a known die temperature of 30 C:
    is rejected rather than clipped.
 3. Set T5..T0 to the code, two's complement (``code_bits`` gives the pin levels).
 
-For example, the tt corner of the CI run read 433.523 mV at 30 C. The error is -1.054 mV, or 2.64
-steps, so the code is 3 and T5..T0 = 000011. The same corner then read 0.08 C high at 30 C, 0.98 C
-at -20 C and 0.27 C at 110 C. A reading of 436.577 mV would give code -5, T5..T0 = 111011.
+For example, the tt corner of the CI run read 435.913 mV at 30 C. The error is +1.336 mV, or 3.34
+steps, so the code is -3 and T5..T0 = 111101. The same corner then read 0.07 C high at 30 C, 0.70 C
+at -20 C and 0.70 C at 110 C. A reading of 436.577 mV would give code -5, T5..T0 = 111011.
 
 After trim the ADC's reading converts to temperature as T = (VOUT - VCM) / 1.4335 mV/K - 273.15 C.
 
@@ -441,19 +474,20 @@ Curves
 .. figure:: curve_temperature.png
 
    Held output above VCM and the error after trim from -20 to 110 C at tt, slow and fast (model,
-   lines), with the trim bench's transistor points at -20, 30 and 110 C (circles, extracted core,
-   CI run of commit 8b4d8d0). The lines are the ±2.5 C limit and the ±1 C stretch.
+   lines, ``make model-sweep`` on the parameter files that the model document names), with the trim bench's transistor points at -20, 30 and 110 C (circles, extracted core,
+   CI run of commit 808388b). The lines are the ±2.5 C limit and the ±1 C stretch.
 
 .. figure:: curve_settle.png
 
    VOUT minus its held value after the amplify edge at slow, -20 C, code 0, with the 0.25 mV band
-   and the 1.5 us limit (``make settle-curve`` on commit 7a0b5e6, extracted core). It settles in
-   1.248 us, as in the CI run.
+   and the 1.5 us limit (``make settle-curve`` on commit 7a0b5e6, extracted core, before the Cg
+   change of commit 3bd51ef, which moved the settling time by 3 ns in CI). It settles in
+   1.248 us there.
 
 .. figure:: curve_trim.png
 
    Held output shift against trim code, the model's line at tt, and the step bench's range at
-   codes -32 and +31 at slow (30 mismatch samples, extracted core, CI run of commit 8b4d8d0).
+   codes -32 and +31 at slow (30 mismatch samples, extracted core, CI run of commit 808388b).
 
 .. figure:: curve_idd.png
 
@@ -464,11 +498,21 @@ Curves
 .. figure:: curve_noise.png
 
    Sampled output noise at tt by term, estimated from .noise, and their power sum (noise
-   testbench, schematic, CI run of commit 8b4d8d0).
+   testbench, schematic, CI run of commit 808388b).
 
 .. figure:: core_layout.png
 
    The drawn core (``make gds``), 532 um by 231 um.
+
+Model
+-----
+
+rtl/oshtrim_model.sv is a real-number SystemVerilog model of the macro for system simulation,
+with the same pins and a model-only input for the die temperature. Its parameters come from block
+simulations at each corner (see the model document). At 30 C it reads within 0.11 mV of the
+transistors at every corner, and its error after trim over -20 to 110 C stays within 0.2 C of the
+trim bench's points where both use the same code. It holds the gain and the pedestal at their
+30 C values and does not ring.
 
 Limitations
 -----------
@@ -476,16 +520,14 @@ Limitations
 The rows below are not met, stretch rows included. Each is on the project's list of open items.
 
 The hold pedestal before trim meets its 2 mV row at every corner and misses the 0.5 mV stretch at
-all three: 1.032 mV at tt, 0.956 mV at slow and 1.217 mV at fast. The trim removes the pedestal at
+all three: 1.038 mV at tt, 0.961 mV at slow and 1.224 mV at fast. The trim removes the pedestal at
 30 C with the rest of the offset, so only its drift with temperature reaches the error after trim.
-
-The error after trim at -20 C is 1.05 C at fast, against the 1 C stretch (0.98 C at tt, 0.96 C at
-slow). The 2.5 C row is met everywhere.
 
 The op-amp's open-loop gain with VOUT held at 0.90 V falls to 54.2 dB at ss and 48.3 dB at ff,
 110 C and 1.08 V, against 74 dB, because the second stage's source units leave saturation at the
 top of the output window. At those two points the chain read -1.19 and -1.68 mV before trim,
-against -1.13 mV at fast, 1.32 V (``make crossings`` on commit 75c4473).
+against -1.13 mV at fast, 1.32 V (``make crossings`` on commit 75c4473, before the Cg change of
+commit 3bd51ef).
 
 At 110 C and 1.08 V, bias start-up after a supply ramp takes 29.1 us with ss transistors and
 21.5 us with ff, and 22.5 us with ff transistors and wcs passives at 1.32 V, against 20 us (``make

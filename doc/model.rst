@@ -99,8 +99,8 @@ everything the bench reads), extracted core, 30 C, code 0:
      - 435.54 mV
      - -0.1041 mV
 
-The specification's 1 mV holds at every corner. CI runs the same bench and its figures are in
-README.
+The specification's 1 mV holds at every corner. CI runs the same bench, and the clean-clone CI
+run of commit 808388b gave the same figures (README).
 
 Sweeps
 ------
@@ -155,11 +155,10 @@ code. At slow the model's code is one step (0.28 C) lower. The error is largest 
 ends and least near 40 C, the diode's curvature after the gain is set to balance the ends.
 
 The draws put the whole output offset spread of the mismatch run (0.838 mV sigma at tt, 30
-samples, clean-clone CI run of commit cf10b44) on the mirror ratio, whose error grows with
-temperature, and the step bench's spread at slow in the same run (0.0007 mV sigma a code) on
-the step. That
-is the worst split for the error after trim, since a constant offset trims out at every
-temperature.
+samples, clean-clone CI runs of commits cf10b44 and 808388b) on the mirror ratio, whose error
+grows with temperature, and the step bench's spread at slow in the same runs (0.0007 mV sigma a
+code) on the step. That is the worst split for the error after trim, since a constant offset
+trims out at every temperature.
 
 ``make model-draws`` on the tt parameter file above (seed 1) gives:
 

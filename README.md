@@ -63,65 +63,83 @@ EN rises, the release is synchronised to CLK and HOLD stays low for the first fo
 The core is drawn (layout/, `make gds`), DRC and LVS clean in the kit's decks, and our own LU.b and
 wide-metal script finds no violation. Every bench that holds the core simulates its extraction
 (Magic, capacitance only), with the bias and front end as schematics. The figures below are from
-one `.ci/run` on a clean clone of commit 8b4d8d0 on 2026-12-25 (`signoff run signoff/core.toml`
+one `.ci/run` on a clean clone of commit 808388b on 2026-12-25 (`signoff run signoff/core.toml`
 and `signoff run signoff/oshtrim.toml`), at the corners tt (1.2 V, 30 C), slow (ss, 1.08 V, -20 C,
 wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs). The source column says what was
 simulated.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| held output minus VCM, code 0 |  | 433.52 mV | 363.13 mV | 548.13 mV | extracted core | chain |
-| error before trim | -12.4 to 12.8 mV | -1.06 mV | 0.23 mV | -1.13 mV | extracted core | chain |
+| held output minus VCM, code 0 |  | 435.91 mV | 365.13 mV | 551.15 mV | extracted core | chain |
+| error before trim | -12.4 to 12.8 mV | 1.33 mV | 2.23 mV | 1.89 mV | extracted core | chain |
 | supply current | 50 uA at tt | 49.0 uA | 36.4 uA | 71.9 uA | extracted core | chain |
-| shared ADC against the fixed load, worse phase | 0.25 mV at tt | 0.022 mV | -0.096 mV | 0.057 mV | extracted core | chain |
-| hold pedestal | 2 mV (stretch 0.5 mV) | 1.032 mV | 0.956 mV | 1.217 mV | extracted core | pedestal |
-| pedestal with S_az forced to open first |  | 0.536 mV | 0.580 mV | -1.687 mV | extracted core | pedestal |
-| error after trim at -20 C | 2.5 C (stretch 1 C) | 0.98 C | 0.96 C | 1.05 C | extracted core | trim |
-| error after trim at 30 C | 2.5 C (stretch 1 C) | 0.08 C | 0.13 C | 0.11 C | extracted core | trim |
-| error after trim at 110 C | 2.5 C (stretch 1 C) | 0.27 C | 0.30 C | 0.34 C | extracted core | trim |
-| trim code from the 30 C reading | -32 to 31 | 3 | 3 | 4 | extracted core | trim |
+| shared ADC against the fixed load, worse phase | 0.25 mV at tt | 0.021 mV | -0.097 mV | 0.058 mV | extracted core | chain |
+| hold pedestal | 2 mV (stretch 0.5 mV) | 1.038 mV | 0.961 mV | 1.224 mV | extracted core | pedestal |
+| pedestal with S_az forced to open first |  | 0.540 mV | 0.585 mV | -1.693 mV | extracted core | pedestal |
+| error after trim at -20 C | 2.5 C (stretch 1 C) | 0.70 C | 0.67 C | 0.81 C | extracted core | trim |
+| error after trim at 30 C | 2.5 C (stretch 1 C) | 0.07 C | 0.11 C | 0.14 C | extracted core | trim |
+| error after trim at 110 C | 2.5 C (stretch 1 C) | 0.70 C | 0.73 C | 0.82 C | extracted core | trim |
+| trim code from the 30 C reading | -32 to 31 | -3 | -3 | -2 | extracted core | trim |
 | settling to 0.25 mV, code 0 | 1.5 us at slow | 1.02 us | 1.25 us | 0.83 us | extracted core | settle |
-| settling at codes -32 / -1 / +31 | 1.5 us at slow | | 1.25 / 1.24 / 1.23 us | | extracted core | settle |
-| held output move in hold, code 0 | 0.25 mV | -0.054 mV | 0.019 mV | -0.132 mV | extracted core | settle |
+| settling at codes -32 / -1 / +31 | 1.5 us at slow | | 1.25 / 1.24 / 1.24 us | | extracted core | settle |
+| held output move in hold, code 0 | 0.25 mV | -0.054 mV | 0.020 mV | -0.133 mV | extracted core | settle |
 | VCM source 1 kOhm against 10 kOhm | 0.43 mV at tt | -0.035 mV |  |  | extracted core | vcm |
-| VCM source 30 kOhm against 10 kOhm | 0.43 mV at tt | 0.321 mV |  |  | extracted core | vcm |
-| output move after RST_N falls in HOLD | 0.25 mV | 0.089 mV | 0.056 mV | 0.198 mV | extracted core | abort |
-| output move after EN falls in HOLD | 0.25 mV | 0.089 mV | 0.056 mV | 0.198 mV | extracted core | abort |
+| VCM source 30 kOhm against 10 kOhm | 0.43 mV at tt | 0.325 mV |  |  | extracted core | vcm |
+| output move after RST_N falls in HOLD | 0.25 mV | 0.088 mV | 0.056 mV | 0.199 mV | extracted core | abort |
+| output move after EN falls in HOLD | 0.25 mV | 0.088 mV | 0.056 mV | 0.199 mV | extracted core | abort |
 | HOLD to switch command | 100 ns | 237 ns | 273 ns | 207 ns | extracted core | abort |
 | HOLD to bias enable | 100 ns | 236 ns | 272 ns | 206 ns | extracted core | abort |
-| phase margin, worse configuration | 55 deg | 76.1 deg | 76.2 deg | 76.7 deg | schematic | loop |
+| phase margin, worse configuration | 55 deg | 76.4 deg | 76.4 deg | 77.0 deg | schematic | loop |
 | open-loop gain |  | 81.9 dB | 83.0 dB | 76.7 dB | schematic | loop |
 | open-loop gain with VOUT at 0.90 V, 110 C, 1.08 V | 74 dB | | 54.2 dB | 48.3 dB | schematic | loop |
 | bias start-up, worst of three cases | 20 us | 11.0 us | 16.5 us | 18.1 us | schematic bias, extracted core | startup |
 | mirror saturation margin | 0 mV at slow |  | 155 mV |  | schematic | headroom |
-| sampled output noise | 0.5 mV at tt | 0.4909 mV |  |  | schematic | noise |
-| supply ripple, worst move | 0.72 mV at tt | 0.631 mV |  |  | extracted core | ripple |
-| Sheu analysis against ngspice, slow / mid / fast fall | 20 % | -5.6 / -11.7 / -15.5 % | -6.7 / -12.0 / -12.8 % | -8.5 / -11.9 / -17.5 % | schematic copy of the core | sheu |
-| offset sigma, 30 fixed-seed mismatch samples | 3 mV | 0.91 mV | | | extracted core | offset |
-| trim step a code at -32 and +31, 30 samples | 0.38 to 0.42 mV | | 0.3985 to 0.4011 mV | | extracted core | step |
-| unknown outputs in the Icarus reset test | 0 | 0 | | | RTL | phase_bench |
+| sampled output noise | 0.5 mV at tt | 0.4931 mV |  |  | schematic | noise |
+| supply ripple, worst move | 0.72 mV at tt | 0.634 mV |  |  | extracted core | ripple |
+| Sheu analysis against ngspice, slow / mid / fast fall | 20 % | -5.7 / -11.7 / -15.4 % | -6.7 / -12.0 / -12.8 % | -8.5 / -11.9 / -17.5 % | schematic copy of the core | sheu |
+| offset sigma, 30 fixed-seed mismatch samples | 3 mV | 0.84 mV | | | extracted core | offset |
+| trim step a code at -32 and +31, 30 samples | 0.38 to 0.42 mV | | 0.4004 to 0.4035 mV | | extracted core | step |
 
-The core alone (signoff/core.toml) holds the same pedestal at every corner on its extraction, and
-both planted faults are caught: a dummy unit wired in as Cin fails LVS, and S_rst drawn ten times
-too wide fails the pedestal row. The noise estimate is the power sum of four sampled terms, each
-integrated from .noise in its own configuration, since ngspice has no periodic noise analysis.
+The real-number model and the phase logic, from the same run:
+
+| figure | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| model minus transistors, held output at 30 C, code 0 | 1 mV | -0.009 mV | 0.072 mV | -0.104 mV | model against extracted core | model |
+| model's held output at 30 C, code 0 |  | 435.90 mV | 436.04 mV | 435.44 mV | model | model |
+| core gain that the model bench measures |  | 7.3836 | 7.3852 | 7.3802 | extracted core | model |
+
+| figure | limit | value | source | bench |
+|---|---|---|---|---|
+| failed checks, phase bench around the model and reset test | 0 | 0 | RTL, model | phase_bench |
+| outputs unknown after reset | 0 | 0 | RTL | phase_bench |
+| routing violations of the phase logic | 0 | 0 | routed block | phase_flow |
+| worst setup slack, slow / fast, 5% derate | 0 ns | 598.49 / 599.26 ns | routed block | phase_flow |
+| worst hold slack, slow / fast, 5% derate | 0 ns | 0.391 / 0.135 ns | routed block | phase_flow |
+
+The core alone (signoff/core.toml) holds the same pedestal at every corner on its extraction. The
+four planted faults are caught: a dummy unit wired in as Cin fails LVS and S_rst drawn ten times
+too wide fails the pedestal row (core), Cg typed 1.5 um for 5.1 um fails the main function at tt,
+and HOLD decoded one period early fails the phase bench (macro). The noise estimate is the power
+sum of four sampled terms, each integrated from .noise in its own configuration, since ngspice
+has no periodic noise analysis.
 
 The ripple bench puts 20 mV peak on the supply at 0.1, 0.3, 1 (two phases), 3 and 10 MHz and
-prints the largest move of the held output.
+prints the largest move of the held output. The model, its sweeps over temperature and its 1000
+trim draws are in doc/model.rst, the phase logic's flow in doc/phase_flow.rst, and the datasheet
+in doc/datasheet.rst.
 
 The corner crossings (ff at -20 C and 1.32 V, ss and ff at 110 C and 1.08 V, tt and ff with wcs
 passives) are run outside CI by `make crossings` and recorded in doc/crossings.rst, failures too.
 
-The whole CI, `.ci/run` on a clean clone of commit 8b4d8d0 with an empty HOME, spent 1782 s
-(about 30 minutes) in `make check` on 8 cores. The core's configuration ends in SIGNOFF PASS and
-the macro's in SIGNOFF OPEN, with every failure on the pending list.
+The whole CI, `.ci/run` on a clean clone of commit 808388b with an empty HOME, spent 2145 s
+(about 36 minutes) in `make check` on 8 cores. The core's configuration ends in SIGNOFF PASS and
+the macro's in SIGNOFF OPEN, whose one failing item, the op-amp's gain at the top of the output
+window, is on the pending list as out of reach after three recorded attempts.
 
-What is not built or not met is on the pending list (signoff/pending), which CI prints: the
-real-number model, the self-checking phase bench, the OpenROAD flow of the phase logic, the
-datasheet, the two faults that come with the model and the phase bench, the pedestal stretch and
-the trim stretch at -20 C and fast, the op-amp's gain at the top of the output window, the bias
-start-up at the hot crossings, and two departures from the architecture's targets (the mirror
-unit and the op-amp's current).
+What is not met is on the pending list (signoff/pending), which CI prints: the op-amp's gain at the
+top of the output window and the pedestal stretch, each out of reach after its recorded attempts,
+the bias start-up at the hot crossings outside CI, and two departures from the architecture's
+targets (the mirror unit and the op-amp's current).
 
 ## Using it
 
