@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import model_params as mp  # noqa: E402
 from analysis import trim  # noqa: E402
-from spice_run import (READ_TIME_US, at_temperature, bench_body, chain_deck, code_pins,  # noqa: E402
-                       environment, run_deck)
+from spice_run import (ERROR, READ_TIME_US, SOURCES, at_temperature, bench_body,  # noqa: E402
+                       chain_deck, code_pins, environment, run_deck)
 
 TEMP_C = 30.0
 DIODE_STEPS_MV = (0.0, 45.0, 75.0)
@@ -27,17 +27,11 @@ AMPLIFY_EDGE_US = 18.0
 FINAL_US = 19.5
 RESET_READ_US = 17.98
 
-# The core's diode node is driven from a source through the diode's resistance at eight
-# units and steps after HI falls, as the front end's does. The bias carries its own front
-# end, whose diode is left unconnected.
+# The core's diode node is driven from a source through 27 kOhm, the diode's resistance at
+# one unit, and steps after HI falls, as the front end's does. The diode settles through that
+# resistance in amplify, where the settling is read. The bias carries its own front end,
+# whose diode is left unconnected.
 TRANSFER = """\
-Vsup sup 0 {{vdd}}
-Rsup sup vdd 10
-Vref ref 0 {{vcm}}
-Rref ref vcm 10k
-Ven ensrc 0 {{vdd}}
-Ren ensrc en 1k
-
 {code_pins}
 
 * VCM decoupling as in the macro, 6 x 5 pF
@@ -54,7 +48,7 @@ Cwnb nb 0 20f
 Xfe vdd 0 pb hif dbias frontend
 
 Vdiode ds 0 PULSE({high} {low} 2.1u 40n 40n 5.86u 8u)
-Rdiode ds d 3.3k
+Rdiode ds d 27k
 Cwd d 0 50f
 
 Xcore vdd 0 vcm d vout pb nb rstl azl hil fbl hif grst grst t5 t4 t3 t2 t1 t0 core
@@ -71,7 +65,7 @@ let vr = -1
 meas tran vo find v(vout) at={read}u
 meas tran vc find v(vcm) at={read}u
 meas tran vr find v(vout) at={reset}u
-if vo > 0
+if (vo > 0) & (vr > 0)
   let held = (vo - vc) * 1000
   let reset = (vr - vc) * 1000
   echo "held_mv = $&held"
@@ -94,6 +88,14 @@ ac lin 1 1meg 1meg
 """
 
 
+def run_clean(workdir, name, text):
+    """run_deck, failing on any ngspice error in the log as well."""
+    log = run_deck(workdir, name, text)
+    if ERROR.search(log):
+        raise RuntimeError(f"ngspice reported an error in {name}.log")
+    return log
+
+
 def figure(log, name):
     return trim.read_figure(log, name)
 
@@ -108,7 +110,7 @@ def figures(log, name):
 
 def diode(workdir, header, netlist):
     """Diode difference at -20, 30 and 110 C and the 8x diode voltage at 30 C."""
-    log = run_deck(workdir, "diode",
+    log = run_clean(workdir, "diode",
                    "Oshtrim model: diode difference\n" + header + netlist + bench_body("diode.spice"))
     dvbe = {temp: figure(log, f"dvbe_{label}_mv") / 1000.0
             for temp, label in ((-20.0, "m20"), (30.0, "30"), (110.0, "110"))}
@@ -127,7 +129,7 @@ def capacitors(workdir, header, netlist):
                         for n, (w, l) in enumerate(sizes))
     prints = "\n".join(f"let c{n} = mag(i(vc{n})) / (2 * pi * 1e6) * 1e15\necho \"c_{n} = $&c{n}\""
                        for n in range(len(sizes)))
-    log = run_deck(workdir, "capacitors", "Oshtrim model: capacitor values\n" + header
+    log = run_clean(workdir, "capacitors", "Oshtrim model: capacitor values\n" + header
                    + CAPACITORS.format(devices=devices, prints=prints))
     value = {size: figure(log, f"c_{n}") for n, size in enumerate(sizes)}
 
@@ -146,8 +148,8 @@ def transfer_run(workdir, header, netlist, name, high, step_mv, code, wave=False
                            low=f"{high - step_mv / 1000.0:.6f}", stop=READ_TIME_US + 0.1,
                            read=READ_TIME_US, reset=RESET_READ_US, wave=record)
     phases = (ROOT / "benches" / "phases.spice").read_text()
-    log = run_deck(workdir, name, f"Oshtrim model: core transfer, step {step_mv:g} mV, code {code}\n"
-                   + header + netlist + phases + body)
+    log = run_clean(workdir, name, f"Oshtrim model: core transfer, step {step_mv:g} mV, code {code}\n"
+                    + header + netlist + phases + SOURCES + body)
     return figure(log, "held_mv"), figure(log, "reset_mv")
 
 
@@ -162,7 +164,7 @@ def read_wave(path):
 
 
 def pedestal(workdir, header, netlist):
-    log = run_deck(workdir, "pedestal",
+    log = run_clean(workdir, "pedestal",
                    "Oshtrim model: pedestal\n" + header + netlist + bench_body("pedestal.spice"))
     return figure(log, "pedestal_mv")
 
@@ -251,7 +253,7 @@ def main():
 
     # Model and transistors at 30 C, code 0
     modelled = model_held(workdir, parameters, 0)
-    chain = figure(run_deck(workdir, "chain_30c", chain_deck(header, netlist, TEMP_C, 0)), "held_mv")
+    chain = figure(run_clean(workdir, "chain_30c", chain_deck(header, netlist, TEMP_C, 0)), "held_mv")
     linear = held[45.0] - (zero_input + gain * 45.0)
 
     print(f"gain = {gain:.5f}")

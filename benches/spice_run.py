@@ -15,15 +15,17 @@ from analysis import trim  # noqa: E402
 READ_TIME_US = 21.98
 CELL_INCLUDE = re.compile(r"(?im)^\.include\s+spice/(bias|frontend|core)\.spice\s*$")
 
-CHAIN = """\
-* Supply and VCM through their source resistances
-Vsup sup 0 {{vdd}}
+SOURCES = """\
+* Supply, VCM and EN through their source resistances
+Vsup sup 0 {vdd}
 Rsup sup vdd 10
-Vref ref 0 {{vcm}}
+Vref ref 0 {vcm}
 Rref ref vcm 10k
-Ven ensrc 0 {{vdd}}
+Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+"""
 
+CHAIN = """\
 * Trim code pins
 {code_pins}
 
@@ -56,6 +58,9 @@ def environment(bench):
     except KeyError as missing:
         sys.exit(f"{bench} bench: {missing} is not set")
     return header, netlist, workdir
+
+
+ERROR = re.compile(r"(?m)^\s*(Error|ERROR)\b(?!: measure)|Timestep too small|interrupted due to error")
 
 
 def run_deck(workdir, name, text):
@@ -110,4 +115,4 @@ def chain_deck(header, netlist, temp_c, code):
     phases = (ROOT / "benches" / "phases.spice").read_text()
     body = CHAIN.format(code_pins=code_pins(code), stop=READ_TIME_US + 0.1, read=READ_TIME_US)
     return "\n".join([f"Oshtrim chain at {temp_c:g} C, code {code}",
-                      at_temperature(header, temp_c), netlist, includes, phases, body])
+                      at_temperature(header, temp_c), netlist, includes, phases, SOURCES, body])
