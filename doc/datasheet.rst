@@ -509,10 +509,10 @@ Model
 
 rtl/oshtrim_model.sv is a real-number SystemVerilog model of the macro for system simulation,
 with the same pins and a model-only input for the die temperature. Its parameters come from block
-simulations at each corner (see the model document). At 30 C it reads within 0.11 mV of the
-transistors at every corner, and its error after trim over -20 to 110 C stays within 0.2 C of the
-trim bench's points where both use the same code. It holds the gain and the pedestal at their
-30 C values and does not ring.
+simulations at each corner (see the model document). At 30 C it reads within 0.25 mV of the
+transistors at every corner, and its error after trim over -20 to 110 C stays within 0.26 C of
+the trim bench's points. It holds the gain and the pedestal at their 30 C values, does not ring,
+and settles somewhat later than the transistors.
 
 Limitations
 -----------

@@ -44,7 +44,7 @@ and code 0, simulates the transistor chain at 30 C and code 0 (the trim bench's 
        Cin and Cfix
    * - Cpar
      - solved from the gain that the core transfer runs measure: bias, front end on PB and the
-       extracted core, with D driven through 3.3 kOhm (the diode at eight units) and stepped by
+       extracted core, with D driven through 27 kOhm (the diode at one unit) and stepped by
        0, 45 and 75 mV after HI falls
    * - fixed
      - Cfix times VCM over Cf + Cg + Cpar
@@ -67,9 +67,8 @@ slow and fast ones). The phase bench reads the slow one.
 Agreement with the transistors
 ------------------------------
 
-``signoff sim signoff/oshtrim.toml model --corner C`` on a scratch copy of commit 21dbc99 with the
-Cg of commit 3bd51ef and the settling fit of commit 014fc9b (the tree of commit 3bd51ef for
-everything the bench reads), extracted core, 30 C, code 0:
+``signoff sim signoff/oshtrim.toml model --corner C`` on a scratch copy of commit 97f4ba4 (its
+core drawn by the same layout scripts), extracted core, 30 C, code 0:
 
 .. list-table::
    :header-rows: 1
@@ -77,30 +76,39 @@ everything the bench reads), extracted core, 30 C, code 0:
    * - corner
      - gain
      - step
+     - settling, core run
      - model
      - transistors
      - model minus transistors
    * - tt
-     - 7.3836
-     - 0.40184 mV
-     - 435.90 mV
+     - 7.3841
+     - 0.40187 mV
+     - 1.224 us
+     - 435.85 mV
      - 435.91 mV
-     - -0.0095 mV
+     - -0.066 mV
    * - slow
-     - 7.3852
-     - 0.40216 mV
-     - 436.04 mV
+     - 7.3859
+     - 0.40263 mV
+     - 1.366 us
+     - 436.17 mV
      - 435.97 mV
-     - 0.0725 mV
+     - 0.207 mV
    * - fast
-     - 7.3802
-     - 0.40119 mV
-     - 435.44 mV
+     - 7.3804
+     - 0.40104 mV
+     - 1.058 us
+     - 435.30 mV
      - 435.54 mV
-     - -0.1041 mV
+     - -0.244 mV
 
-The specification's 1 mV holds at every corner. CI runs the same bench, and the clean-clone CI
-run of commit 808388b gave the same figures (README).
+The specification's 1 mV holds at every corner. CI runs the same bench, and its figures are in
+README. An earlier version of the bench drove D through 3.3 kOhm, the diode at eight units,
+which let D settle about eight times faster in amplify than the diode does at one unit. It read
+-0.009, 0.072 and -0.104 mV and a settling time of 1.06 us at slow, shorter than the settle
+bench's 1.25 us (clean-clone CI run of commit 808388b). With 27 kOhm the core run settles in
+1.37 us at slow, since a linear resistor starts D more slowly than the diode's own large-signal
+discharge, so the model's settling now errs on the long side.
 
 Sweeps
 ------
@@ -124,7 +132,7 @@ The sweep of those parameter files gives the error after trim below, with the tr
 trim bench at -20, 30 and 110 C beside it (``signoff sim signoff/oshtrim.toml trim`` on the
 scratch copy named in the note on the error after trim at -20 C, extracted core). The model's
 30 C reading of each corner lands on the same code as the transistors' but at slow, where it
-reads 0.07 mV higher and rounds to -4 against -3.
+reads 0.20 mV higher and rounds to -4 against -3.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +144,22 @@ reads 0.07 mV higher and rounds to -4 against -3.
      - transistors at -20 / 30 / 110 C
    * - tt
      - -3
-     - 0.06 to 0.82 C
-     - 0.68 / 0.08 / 0.82 C
+     - 0.02 to 0.78 C
+     - 0.63 / 0.04 / 0.78 C
      - 0.70 / 0.07 / 0.70 C
    * - slow
      - -4
-     - -0.12 to 0.65 C
-     - 0.48 / -0.10 / 0.65 C
+     - -0.03 to 0.74 C
+     - 0.57 / -0.01 / 0.74 C
      - 0.67 / 0.11 / 0.73 C
    * - fast
      - -2
-     - 0.01 to 0.75 C
-     - 0.65 / 0.04 / 0.75 C
+     - -0.08 to 0.66 C
+     - 0.55 / -0.06 / 0.66 C
      - 0.81 / 0.14 / 0.82 C
 
-The model and the transistors agree within 0.2 C at every point that they read with the same
-code. At slow the model's code is one step (0.28 C) lower. The error is largest at the two
+The model and the transistors agree within 0.26 C at every point. At slow the model's code is
+one step (0.28 C) lower. The error is largest at the two
 ends and least near 40 C, the diode's curvature after the gain is set to balance the ends.
 
 The draws put the whole output offset spread of the mismatch run (0.838 mV sigma at tt, 30
@@ -172,27 +180,27 @@ trims out at every temperature.
      - beyond 1 C
      - beyond 2.5 C
    * - -20 C
-     - 0.58 C
-     - 0.13 C
-     - 1.00 C
-     - 1
+     - 0.59 C
+     - 0.14 C
+     - 0.99 C
+     - 0
      - 0
    * - 45 C
      - -0.03 C
      - 0.09 C
-     - -0.22 C
+     - -0.25 C
      - 0
      - 0
    * - 110 C
-     - 0.72 C
-     - 0.18 C
-     - 1.36 C
-     - 58
+     - 0.73 C
+     - 0.17 C
+     - 1.32 C
+     - 52
      - 0
 
 Every draw was trimmed (codes -11 to +4), and none misses the 2.5 C row. With the mirror's
-spread counted this way, 58 of the 1000 miss the 1 C stretch at 110 C and one at -20 C, where
-the ratio error has grown most since the trim.
+spread counted this way, 52 of the 1000 miss the 1 C stretch at 110 C, where the ratio error
+has grown most since the trim.
 
 What the model leaves out
 -------------------------
@@ -201,4 +209,5 @@ The gain, the pedestal and the offset are taken at 30 C and held over temperatur
 the diode difference follows it. The transistors' trim bench reads each corner at -20, 30 and
 110 C, and the difference between the two is the model's error away from 30 C (table above).
 The settling is a slew followed by one exponential, so the model does not ring, and its
-settling time is the core run's with a stepped source for D rather than the whole chain's.
+settling time is the core run's, with D driven from a source through the diode's resistance at
+one unit, rather than the whole chain's.

@@ -18,3 +18,8 @@ edge with a ringing tail. The model still does not ring, which the model documen
 
 The first runs of the bench also left the phase drive out of the core transfer deck, so the switch
 inputs floated and VOUT sat near 12 mV. The deck now includes the bench phase drive.
+
+Later the core transfer run's D source went from 3.3 kOhm, the diode at eight units, to 27 kOhm,
+the diode at one unit, since D settles at one unit in amplify and 3.3 kOhm made the run kinder
+than the macro. The same fit then gives 176 ns and 1.37 us at slow (scratch copy of commit
+97f4ba4), against the settle bench's 1.25 us on the whole macro.
