@@ -130,8 +130,10 @@ STEP_SIGMA_MV ?= 0.0007
 model-params: rtl gds
 	mkdir -p $(MODEL_RUNS) doc/results
 	for corner in tt slow fast; do \
+	  rm -rf $(MODEL_RUNS)/$$corner; \
 	  signoff sim signoff/oshtrim.toml model --corner $$corner -j 1 --out $(MODEL_RUNS)/$$corner \
-	    > $(MODEL_RUNS)/$$corner.log 2>&1; tail -n 3 $(MODEL_RUNS)/$$corner.log; \
+	    > $(MODEL_RUNS)/$$corner.log 2>&1 || { tail -n 20 $(MODEL_RUNS)/$$corner.log; exit 1; }; \
+	  tail -n 3 $(MODEL_RUNS)/$$corner.log; \
 	  cp $(MODEL_RUNS)/$$corner/spec/model/$$corner/model_params.txt doc/results/model_params_$$corner.txt || exit 1; \
 	done
 
