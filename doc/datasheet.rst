@@ -119,8 +119,8 @@ Electrical characteristics
 
 The typical column is the tt corner (tt MOS, 1.2 V, 30 C). Min and max are taken over tt, slow (ss,
 1.08 V, -20 C, wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs passives and HBT). The last
-column names each row's testbench and its run, where CI 808388b is the clean-clone CI run
-(``.ci/run``) of commit 808388b. In the source column, extracted means the drawn core from its
+column names each row's testbench and its run, where CI 55cde70 is the clean-clone CI run
+(``.ci/run``) of commit 55cde70. In the source column, extracted means the drawn core from its
 extraction (capacitance only) with the bias and front end as schematics.
 
 .. list-table::
@@ -142,7 +142,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      -
      - extracted
-     - chain, CI 808388b
+     - chain, CI 55cde70
    * - Error before trim, code 0, against 8(kT/q)ln8
      - 1.33
      - 1.33
@@ -150,7 +150,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - -12.4 to 12.8
      - extracted
-     - chain, CI 808388b
+     - chain, CI 55cde70
    * - Error after trim at -20 C
      - 0.67
      - 0.70
@@ -158,7 +158,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 808388b
+     - trim, CI 55cde70
    * - Error after trim at 30 C
      - 0.07
      - 0.07
@@ -166,7 +166,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 808388b
+     - trim, CI 55cde70
    * - Error after trim at 110 C
      - 0.70
      - 0.70
@@ -174,7 +174,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - C
      - ±2.5 (stretch ±1)
      - extracted
-     - trim, CI 808388b
+     - trim, CI 55cde70
    * - Trim step a code, codes -32 and +31 against 0, slow, 30 mismatch samples
      - 0.4004
      - 
@@ -182,7 +182,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - 0.38 to 0.42
      - extracted
-     - step, CI 808388b
+     - step, CI 55cde70
    * - Trim code from the 30 C reading
      - -3
      - -3
@@ -190,7 +190,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      -
      - -32 to 31
      - extracted
-     - trim, CI 808388b
+     - trim, CI 55cde70
    * - Supply current, mean over a conversion
      - 36.4
      - 49.0
@@ -198,7 +198,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - uA
      - 50 at tt
      - extracted
-     - chain, CI 808388b
+     - chain, CI 55cde70
    * - Hold pedestal before trim
      - **0.961**
      - **1.038**
@@ -206,7 +206,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±2 (stretch ±0.5)
      - extracted
-     - pedestal, CI 808388b
+     - pedestal, CI 55cde70
    * - Output offset sigma before trim, 30 mismatch samples
      - 
      - 0.84
@@ -214,7 +214,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - 3
      - extracted
-     - offset, CI 808388b
+     - offset, CI 55cde70
    * - Settling to 0.25 mV after the amplify edge, code 0
      - 0.83
      - 1.02
@@ -222,7 +222,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - us
      - 1.5 at slow
      - extracted
-     - settle, CI 808388b
+     - settle, CI 55cde70
    * - Settling at codes -32, -1 and +31, slow
      - 1.24
      - 
@@ -230,7 +230,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - us
      - 1.5
      - extracted
-     - settle, CI 808388b
+     - settle, CI 55cde70
    * - Held output move from 1.5 us after the amplify edge to HOLD's fall
      - -0.133
      - -0.054
@@ -238,7 +238,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±0.25
      - extracted
-     - settle, CI 808388b
+     - settle, CI 55cde70
    * - Sampled output noise, rms, estimated from .noise
      - 
      - 0.493
@@ -246,7 +246,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - 0.5 at tt
      - schematic
-     - noise, CI 808388b
+     - noise, CI 55cde70
    * - Output move under 20 mV peak supply ripple, 0.1 to 10 MHz
      - 
      - 0.634
@@ -254,7 +254,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - 0.72 at tt
      - extracted
-     - ripple, CI 808388b
+     - ripple, CI 55cde70
    * - Held output with a 1 kOhm VCM source, against 10 kOhm
      -
      - -0.035
@@ -262,7 +262,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm, CI 808388b
+     - vcm, CI 55cde70
    * - Held output with a 30 kOhm VCM source, against 10 kOhm
      - 
      - 0.325
@@ -270,7 +270,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±0.43 at tt
      - extracted
-     - vcm, CI 808388b
+     - vcm, CI 55cde70
    * - Shared ADC precharged to 0 V or VDD, against a fixed load
      - -0.097
      - 0.021
@@ -278,7 +278,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - ±0.25 at tt
      - extracted
-     - chain, CI 808388b
+     - chain, CI 55cde70
    * - Output move within 100 ns of HOLD's fall when RST_N or EN falls in HOLD
      - 0.056
      - 0.088
@@ -286,7 +286,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - 0.25
      - extracted
-     - abort, CI 808388b
+     - abort, CI 55cde70
    * - Delay from HOLD's fall to the switches and the bias after RST_N or EN falls
      - 206
      - 236
@@ -294,7 +294,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - ns
      - at least 100
      - extracted
-     - abort, CI 808388b
+     - abort, CI 55cde70
    * - Bias start-up after a supply ramp, worst of three cases
      - 11.0
      - 11.0
@@ -302,7 +302,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - us
      - 20
      - extracted
-     - startup, CI 808388b
+     - startup, CI 55cde70
    * - Op-amp phase margin, worse configuration
      - 76.4
      - 76.4
@@ -310,7 +310,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - deg
      - at least 55
      - schematic
-     - loop, CI 808388b
+     - loop, CI 55cde70
    * - Op-amp open-loop gain
      - 76.7
      - 81.9
@@ -318,7 +318,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - dB
      -
      - schematic
-     - loop, CI 808388b
+     - loop, CI 55cde70
    * - Op-amp open-loop gain, VOUT at 0.90 V, 110 C, 1.08 V, ss and ff
      - **48.3**
      -
@@ -326,7 +326,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - dB
      - at least 74
      - schematic
-     - loop, CI 808388b
+     - loop, CI 55cde70
    * - Mirror saturation margin, slow
      - 155
      -
@@ -334,15 +334,15 @@ extraction (capacitance only) with the bias and front end as schematics.
      - mV
      - at least 0
      - schematic
-     - headroom, CI 808388b
+     - headroom, CI 55cde70
    * - Model held output minus the transistors', 30 C, code 0
-     - -0.104
-     - -0.009
-     - 0.072
+     - -0.244
+     - -0.066
+     - 0.207
      - mV
      - ±1
      - model against extracted
-     - model, CI 808388b
+     - model, CI 55cde70
    * - Failed checks of the phase bench around the model and of the reset test
      -
      - 0
@@ -350,7 +350,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      -
      - 0
      - RTL
-     - phase_bench, CI 808388b
+     - phase_bench, CI 55cde70
    * - Outputs unknown after reset
      -
      - 0
@@ -358,7 +358,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      -
      - 0
      - RTL
-     - phase_bench, CI 808388b
+     - phase_bench, CI 55cde70
    * - Routing violations of the phase logic
      -
      - 0
@@ -366,7 +366,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      -
      - 0
      - routed
-     - phase_flow, CI 808388b
+     - phase_flow, CI 55cde70
    * - Worst setup slack, slow and fast flow corners, 5% derate
      - 598.49
      -
@@ -374,7 +374,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - ns
      - at least 0
      - routed
-     - phase_flow, CI 808388b
+     - phase_flow, CI 55cde70
    * - Worst hold slack, slow and fast flow corners, 5% derate
      - 0.135
      -
@@ -382,7 +382,7 @@ extraction (capacitance only) with the bias and front end as schematics.
      - ns
      - at least 0
      - routed
-     - phase_flow, CI 808388b
+     - phase_flow, CI 55cde70
 
 Figures in bold miss their row (see Limitations). The error figures are temperature errors after
 each corner is trimmed from its own 30 C reading.
@@ -475,7 +475,7 @@ Curves
 
    Held output above VCM and the error after trim from -20 to 110 C at tt, slow and fast (model,
    lines, ``make model-sweep`` on the parameter files that the model document names), with the trim bench's transistor points at -20, 30 and 110 C (circles, extracted core,
-   CI run of commit 808388b). The lines are the ±2.5 C limit and the ±1 C stretch.
+   CI run of commit 55cde70). The lines are the ±2.5 C limit and the ±1 C stretch.
 
 .. figure:: curve_settle.png
 
@@ -487,7 +487,7 @@ Curves
 .. figure:: curve_trim.png
 
    Held output shift against trim code, the model's line at tt, and the step bench's range at
-   codes -32 and +31 at slow (30 mismatch samples, extracted core, CI run of commit 808388b).
+   codes -32 and +31 at slow (30 mismatch samples, extracted core, CI run of commit 55cde70).
 
 .. figure:: curve_idd.png
 
@@ -498,7 +498,7 @@ Curves
 .. figure:: curve_noise.png
 
    Sampled output noise at tt by term, estimated from .noise, and their power sum (noise
-   testbench, schematic, CI run of commit 808388b).
+   testbench, schematic, CI run of commit 55cde70).
 
 .. figure:: core_layout.png
 

@@ -63,7 +63,7 @@ EN rises, the release is synchronised to CLK and HOLD stays low for the first fo
 The core is drawn (layout/, `make gds`), DRC and LVS clean in the kit's decks, and our own LU.b and
 wide-metal script finds no violation. Every bench that holds the core simulates its extraction
 (Magic, capacitance only), with the bias and front end as schematics. The figures below are from
-one `.ci/run` on a clean clone of commit 808388b on 2026-12-25 (`signoff run signoff/core.toml`
+one `.ci/run` on a clean clone of commit 55cde70 on 2026-12-25 (`signoff run signoff/core.toml`
 and `signoff run signoff/oshtrim.toml`), at the corners tt (1.2 V, 30 C), slow (ss, 1.08 V, -20 C,
 wcs passives and HBT) and fast (ff, 1.32 V, 110 C, bcs). The source column says what was
 simulated.
@@ -104,9 +104,9 @@ The real-number model and the phase logic, from the same run:
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| model minus transistors, held output at 30 C, code 0 | 1 mV | -0.009 mV | 0.072 mV | -0.104 mV | model against extracted core | model |
-| model's held output at 30 C, code 0 |  | 435.90 mV | 436.04 mV | 435.44 mV | model | model |
-| core gain that the model bench measures |  | 7.3836 | 7.3852 | 7.3802 | extracted core | model |
+| model minus transistors, held output at 30 C, code 0 | 1 mV | -0.066 mV | 0.207 mV | -0.244 mV | model against extracted core | model |
+| model's held output at 30 C, code 0 |  | 435.85 mV | 436.17 mV | 435.30 mV | model | model |
+| core gain that the model bench measures |  | 7.3841 | 7.3859 | 7.3804 | extracted core | model |
 
 | figure | limit | value | source | bench |
 |---|---|---|---|---|
@@ -131,8 +131,8 @@ in doc/datasheet.rst.
 The corner crossings (ff at -20 C and 1.32 V, ss and ff at 110 C and 1.08 V, tt and ff with wcs
 passives) are run outside CI by `make crossings` and recorded in doc/crossings.rst, failures too.
 
-The whole CI, `.ci/run` on a clean clone of commit 808388b with an empty HOME, spent 2145 s
-(about 36 minutes) in `make check` on 8 cores. The core's configuration ends in SIGNOFF PASS and
+The whole CI, `.ci/run` on a clean clone of commit 55cde70 with an empty HOME, spent 2192 s
+(about 37 minutes) in `make check` on 8 cores. The core's configuration ends in SIGNOFF PASS and
 the macro's in SIGNOFF OPEN, whose one failing item, the op-amp's gain at the top of the output
 window, is on the pending list as out of reach after three recorded attempts.
 
